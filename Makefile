@@ -1,0 +1,50 @@
+# pacexo build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/pacexo.toml
+CORNER ?= tt_3v3_27c
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
+NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
+
+.PHONY: all netlist sim test signoff ci clean
+.DELETE_ON_ERROR:
+
+all: netlist
+
+# Netlist the xschem leaf cells
+netlist: $(NETLISTS)
+
+build/spice/%.spice: blocks/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
+
+# Run one bench at one corner, e.g. make sim BENCH=steady CORNER=ss_1v8_0c
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# Build, test and sign off every configuration, then print what is still open
+ci: netlist test
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+"""ngspice runs for the command benches."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+def write_spiceinit(folder):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += ["osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s" % (pdk_root, name) for name in OSDI]
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name):
+    """Run one deck in folder and return its log text; any ngspice error fails."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    print("running %s" % path.name, flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
+    (folder / (name + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d" % (name, result.returncode))
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or "singular matrix" in low:
+            raise SimulationError("%s: %s" % (name, line.strip()))
+    return log
+
+
+def read_table(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError("%s: no simulator output" % path)
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError("%s: output has no data" % path)
+    header = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError("%s: unreadable line (%s)" % (path, error))
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SimulationError("%s: %d columns under %d names" % (path, data.shape[-1], len(header)))
+    if not np.all(np.isfinite(data)):
+        raise SimulationError("%s: output holds nan or inf" % path)
+    table = {"time": data[:, 0]}
+    for column, name in enumerate(header[1:], start=1):
+        table[name.lower()] = data[:, column]
+    for name in names:
+        if name.lower() not in table:
+            raise SimulationError("%s: vector %s missing" % (path, name))
+    return table
+
+
+def log_value(log, name):
+    """Return the number printed as 'name = value' in an ngspice log."""
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            try:
+                return float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                break
+    raise SimulationError("no value for %s in the log" % name)

@@ -1,0 +1,207 @@
+"""Settled oscillation of the whole macro, found by energy balance."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from pacexo import measure, spice
+
+PUMP_CYCLES = 3
+SETTLE_S = 6.0e-3
+FINAL_SETTLE_S = 10.0e-3
+LOAD_CAP_F = 6.1e-12
+MEASURE_CYCLES = 100
+MAX_STEP_S = 100e-9
+SEARCH_STEP_S = 200e-9
+MAX_TRIALS = 6
+TOLERANCE = 0.05
+VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
+           "v(xtop.vs)", "v(xtop.amp_ok)", "i(vbat_source)"]
+
+
+def corner_value(name):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None:
+        raise spice.SimulationError("SIGNOFF_%s is not set" % name.upper())
+    return float(value)
+
+
+class Bench:
+    """Decks and readings of one corner."""
+
+    def __init__(self, levels, folder):
+        self.levels = [str(pathlib.Path(level).resolve()) for level in levels]
+        self.folder = pathlib.Path(folder)
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not self.header or not self.netlist:
+            raise spice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST are needed")
+        self.rm = corner_value("xtal_rm")
+        self.lm = corner_value("xtal_lm")
+        self.cm = corner_value("xtal_cm")
+        self.c0 = corner_value("xtal_c0")
+        self.cpad = corner_value("xtal_cpad")
+        load = 0.5 * (LOAD_CAP_F + self.cpad)
+        series = 1.0 / (2 * math.pi * math.sqrt(self.lm * self.cm))
+        self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
+        self.fixture = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crystal.inc"
+
+    def estimate(self):
+        """Motional current for 180 mV peak to peak at xi."""
+        return 2 * math.pi * self.frequency * 0.09 * (LOAD_CAP_F + self.cpad)
+
+    def deck(self, current, cycles, battery="dc {vdd}", step=MAX_STEP_S, settle=SETTLE_S):
+        """Pump the motional branch to current, let the bias settle, then record."""
+        pump_time = PUMP_CYCLES / self.frequency
+        voltage = 2 * self.lm * current / pump_time
+        stop = pump_time + settle + cycles / self.frequency
+        lines = ["steady trial", ".include %s" % self.header, ".include %s" % self.netlist]
+        lines += [".include %s" % level for level in self.levels]
+        lines += [
+            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d" % (voltage, self.frequency, PUMP_CYCLES),
+            ".include %s" % self.fixture,
+            "vbat_source supply 0 %s" % battery,
+            "rbat supply vbat 10",
+            "vpd_source pd_drive 0 dc 0",
+            "rpd pd_drive pd 1k",
+            "xtop vbat 0 pd xi xo clk pacexo",
+            "cclk clk 0 {cload_clk}",
+            ".option method=trap reltol=1e-4",
+            ".tran %g %g 0 %g" % (step, stop, step),
+            ".control",
+            "set num_threads=1",
+            "run",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=10",
+            "linearize %s" % " ".join(VECTORS),
+            "wrdata trial.txt %s" % " ".join(VECTORS),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n", pump_time + settle
+
+    def trial(self, current, cycles=MEASURE_CYCLES // 3, name="trial", **options):
+        text, start = self.deck(current, cycles, **options)
+        (self.folder / "trial.txt").unlink(missing_ok=True)
+        spice.run(text, self.folder, name)
+        table = spice.read_table(self.folder / "trial.txt", VECTORS)
+        (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
+        return Reading(table, start, cycles)
+
+
+class Reading:
+    """Figures of one recorded window."""
+
+    def __init__(self, table, start, cycles):
+        time = table["time"]
+        late = time >= start
+        self.time = time[late]
+        self.table = {key: value[late] for key, value in table.items()}
+        xi = self.table["v(xi)"]
+        level = 0.5 * (xi.max() + xi.min())
+        edges = measure.crossings(self.time, xi, level, True)
+        self.edges = measure.check_train(edges, cycles - 2)
+        self.cycles = self.edges.size - 1
+
+    def mean(self, name):
+        return measure.cycle_mean(self.time, self.table[name], self.edges)
+
+    def motional_current(self):
+        return measure.amplitude(self.time, self.table["i(vmot)"], self.edges)
+
+    def negative_resistance(self):
+        branch = self.table["v(xi)"] - self.table["v(xo)"]
+        power = measure.cycle_mean(self.time, branch * self.table["i(vmot)"], self.edges)
+        current = self.motional_current()
+        return 2 * power / current ** 2
+
+    def drift(self):
+        """Offset of the buffer and drift of vs and of the envelope over the window."""
+        half = self.edges.size // 2
+        first, second = self.edges[:half + 1], self.edges[half:]
+        vs_drift = (measure.cycle_mean(self.time, self.table["v(xtop.vs)"], second)
+                    - measure.cycle_mean(self.time, self.table["v(xtop.vs)"], first))
+        offset = self.mean("v(xi)") - self.mean("v(xtop.vgdc)")
+        early = measure.amplitude(self.time, self.table["i(vmot)"], first)
+        late = measure.amplitude(self.time, self.table["i(vmot)"], second)
+        span = 0.5 * (second[-1] - first[0]) * 1e3
+        envelope = (late - early) / early / span * 100
+        return offset, vs_drift, envelope
+
+
+def search(bench, start):
+    """Secant search of the motional current at which the circuit's loss equals Rm."""
+    points = []
+    current = start
+    for count in range(MAX_TRIALS):
+        reading = bench.trial(current, name="trial%d" % count, step=SEARCH_STEP_S)
+        resistance = reading.negative_resistance()
+        measured = reading.motional_current()
+        offset, vs_drift, envelope = reading.drift()
+        print("trial %d: pumped %.1f nA, measured %.1f nA, rneg %.1f kOhm, "
+              "offset %.2f mV, vs drift %.2f mV, envelope %.3f %%/ms"
+              % (count, current * 1e9, measured * 1e9, resistance / 1e3,
+                 offset * 1e3, vs_drift * 1e3, envelope), flush=True)
+        points.append((current, resistance - bench.rm))
+        if abs(resistance - bench.rm) < TOLERANCE * bench.rm:
+            return current, count + 1
+        if len(points) < 2:
+            current = current * (1.25 if resistance > bench.rm else 0.8)
+            continue
+        (x0, y0), (x1, y1) = points[-2], points[-1]
+        if y1 == y0:
+            raise spice.SimulationError("secant stalled")
+        guess = x1 - y1 * (x1 - x0) / (y1 - y0)
+        current = min(max(guess, 0.5 * x1), 2.0 * x1)
+    raise spice.SimulationError("no balance after %d trials" % MAX_TRIALS)
+
+
+def figures(bench, current, trials):
+    reading = bench.trial(current, cycles=MEASURE_CYCLES, name="final", settle=FINAL_SETTLE_S)
+    time, table, edges = reading.time, reading.table, reading.edges
+    offset, vs_drift, envelope = reading.drift()
+    vreg = reading.mean("v(xtop.vreg)")
+    clk = table["v(clk)"]
+    result = {
+        "ibat_na": -reading.mean("i(vbat_source)") * 1e9,
+        "freq_hz": 1.0 / measure.period(edges, MEASURE_CYCLES - 2),
+        "gate_swing_mv": measure.peak_to_peak(time, table["v(xi)"], edges) * 1e3,
+        "duty_pct": measure.duty(time, clk, 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
+        "out_swing_pct": (clk.max() - clk.min()) / vreg * 100,
+        "mirror_vsd_mv": (vreg - reading.mean("v(xtop.vs)")) * 1e3,
+        "amp_ok_level": reading.mean("v(xtop.amp_ok)") / vreg,
+        "vreg_v": vreg,
+        "motional_na": reading.motional_current() * 1e9,
+        "rneg_settled_kohm": reading.negative_resistance() / 1e3,
+        "offset_mv": offset * 1e3,
+        "vs_drift_mv": vs_drift * 1e3,
+        "envelope_drift_pct_per_ms": abs(envelope),
+        "trials": trials,
+    }
+    return result
+
+
+def main(argv):
+    levels = argv[1:]
+    if not levels:
+        print("usage: python3 -m pacexo.steady LEVEL.sp ...", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", "build/steady")
+    bench = Bench(levels, folder)
+    try:
+        current, trials = search(bench, bench.estimate())
+        result = figures(bench, current, trials)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print("steady failed: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,19 @@
+* pacexo top level
+
+.subckt pacexo vbat vss pd xi xo clk
+xregulator vbat vss pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator
+xxo xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core
+xout xi vsrep vreg vss ib_out clk out_stage
+
+* estimated wire loads
+cw_vreg vreg vss 60f
+cw_clk clk vss 15f
+cw_rst rst_n vss 10f
+cw_ampok amp_ok vss 10f
+cw_trickle ib_trickle vss 10f
+cw_boost ib_boost vss 10f
+cw_ampokref ib_ampok vss 10f
+cw_buf ib_buf vss 10f
+cw_bufboost ib_bufboost vss 10f
+cw_out ib_out vss 10f
+.ends

@@ -1,0 +1,19 @@
+* regulator: battery-domain reference, regulator and power-down control
+
+.subckt regulator vbat vss pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out
+
+* rails, power-down and timer
+xctl vbat vss pd vreg vbn bias_ok pd_n pdb_n vclamp vlow vcp vcn boost rst_n pd_ctrl
+
+* PTAT reference and bias outputs
+xref vbat vss pd_n pdb_n vclamp vcp vcn boost vbn vbp bias_ok ib_trickle ib_boost ib_ampok
++ ib_buf ib_bufboost ib_out ptat_ref
+
+* reference voltage
+xvr vbat vss vbp vcp vref vref
+
+* error amplifier and pass pair
+xamp vbat vss vbp vcp vcn vref vfb vreg pgate reg_amp
+xpass vbat vss pgate bias_ok vbn vlow vreg vfb reg_pass
+
+.ends regulator

@@ -1,0 +1,77 @@
+"""Measurement code against signals with known answers."""
+
+import numpy as np
+import pytest
+
+from pacexo import measure, ripple
+
+
+def square(period, duty, cycles, delay=0.0, points=400):
+    time = np.linspace(0, period * cycles, points * cycles + 1)
+    phase = ((time - delay) / period) % 1.0
+    return time, np.where(phase < duty, 1.0, 0.0)
+
+
+def test_period_of_known_edge_train():
+    edges = 1.5e-6 + np.arange(120) * 30.5e-6
+    assert measure.period(edges, 100) == pytest.approx(30.5e-6, rel=1e-9)
+
+
+def test_period_of_sine_crossings():
+    time = np.linspace(0, 4e-3, 400001)
+    wave = 0.2 + 0.09 * np.sin(2 * np.pi * 32768.0 * time + 0.3)
+    edges = measure.crossings(time, wave, 0.2)
+    assert 1 / measure.period(edges, 100) == pytest.approx(32768.0, rel=1e-6)
+
+
+def test_truncated_train_fails():
+    edges = np.arange(50) * 30.5e-6
+    with pytest.raises(measure.MeasureError):
+        measure.period(edges, 100)
+
+
+def test_missing_edge_fails():
+    edges = np.delete(np.arange(120) * 30.5e-6, 60)
+    with pytest.raises(measure.MeasureError):
+        measure.period(edges, 100)
+
+
+def test_duty_and_its_complement():
+    time, wave = square(30.5e-6, 0.3, 20)
+    assert measure.duty(time, wave, 0.5, 10) == pytest.approx(0.3, abs=0.01)
+    assert measure.duty(time, 1.0 - wave, 0.5, 10) == pytest.approx(0.7, abs=0.01)
+
+
+def test_peak_to_peak_and_amplitude():
+    time = np.linspace(0, 1e-3, 100001)
+    wave = 0.5 + 0.09 * np.sin(2 * np.pi * 32768.0 * time)
+    edges = measure.crossings(time, wave, 0.5)
+    assert measure.peak_to_peak(time, wave, edges) == pytest.approx(0.18, rel=1e-3)
+    assert measure.amplitude(time, wave, edges) == pytest.approx(0.09, rel=1e-3)
+    assert measure.cycle_mean(time, wave, edges) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_worst_picks_largest_in_both_orders():
+    assert measure.worst([0.4, -1.3]) == -1.3
+    assert measure.worst([-1.3, 0.4]) == -1.3
+    assert measure.worst([2.0, 0.5]) == 2.0
+    assert measure.worst([0.5, 2.0]) == 2.0
+
+
+def test_ripple_figure_catches_either_sign():
+    assert ripple.figure(-5.0, -5.0) == pytest.approx(5.0)
+    assert ripple.figure(5.0, 5.0) == pytest.approx(5.0)
+    assert ripple.figure(1.4, 0.35) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 10e-3, 10001)
+    value = 1.2 * (1 - np.exp(-np.clip(time - 1e-3, 0, None) / 0.5e-3))
+    settle = measure.settle_time(time, value, 1e-3, 10e-3, band=0.02)
+    assert settle == pytest.approx(0.5e-3 * np.log(50), rel=0.01)
+
+
+def test_settle_time_needs_the_whole_record():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, time, 0.5e-3, 2e-3)
