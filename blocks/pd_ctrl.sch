@@ -164,24 +164,6 @@ C {lab_pin.sym} 1980 900 0 0 {name=l97 lab=t1}
 C {lab_pin.sym} 2020 930 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l99 lab=vss}
 T {same as above} 2060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 900 0 0 {name=MEP l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 930 0 1 {name=l100 lab=t1d}
-C {lab_pin.sym} 2380 900 0 0 {name=l101 lab=boost}
-C {lab_pin.sym} 2420 870 0 1 {name=l102 lab=vreg}
-C {lab_pin.sym} 2420 900 0 1 {name=l103 lab=vreg}
-T {end of boost} 2460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MEN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l104 lab=t1d}
-C {lab_pin.sym} 2780 900 0 0 {name=l105 lab=boost}
-C {lab_pin.sym} 2820 930 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 2820 900 0 1 {name=l107 lab=vss}
-T {same as above} 2860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MLA l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l108 lab=boost}
-C {lab_pin.sym} -20 1200 0 0 {name=l109 lab=t1d}
-C {lab_pin.sym} 20 1230 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l111 lab=vss}
-T {latch, weak, leaves C1 alone} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MT2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=l112 lab=x2}
 C {lab_pin.sym} 380 1200 0 0 {name=l113 lab=vtd}
@@ -216,24 +198,6 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l131 lab=t2}
 C {lab_pin.sym} 2420 1230 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 2420 1200 0 1 {name=l133 lab=vss}
 T {same as above} 2460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=MFP l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1230 0 1 {name=l134 lab=t2d}
-C {lab_pin.sym} 2780 1200 0 0 {name=l135 lab=t2b}
-C {lab_pin.sym} 2820 1170 0 1 {name=l136 lab=vreg}
-C {lab_pin.sym} 2820 1200 0 1 {name=l137 lab=vreg}
-T {end of settle} 2860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MFN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l138 lab=t2d}
-C {lab_pin.sym} -20 1500 0 0 {name=l139 lab=t2b}
-C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 20 1500 0 1 {name=l141 lab=vss}
-T {same as above} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MLB l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l142 lab=t2b}
-C {lab_pin.sym} 380 1500 0 0 {name=l143 lab=t2d}
-C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 420 1500 0 1 {name=l145 lab=vss}
-T {latch, weak, leaves C2 alone} 460 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MRP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=l146 lab=r1}
 C {lab_pin.sym} 780 1500 0 0 {name=l147 lab=pd_n}
@@ -272,3 +236,19 @@ C {opin.sym} -600 400 0 0 {name=p10 lab=vcp}
 C {opin.sym} -600 440 0 0 {name=p11 lab=vcn}
 C {opin.sym} -600 480 0 0 {name=p12 lab=boost}
 C {opin.sym} -600 520 0 0 {name=p13 lab=rst_n}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CL1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l900 lab=boost}
+C {lab_pin.sym} 0 2130 0 0 {name=l901 lab=vss}
+T {timer output load: a slow, single edge on a slowly charged C1} 60 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2100 0 0 {name=CL3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l904 lab=t2b}
+C {lab_pin.sym} 800 2130 0 0 {name=l905 lab=vss}
+T {same as above, for C2} 860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=CL5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 0 {name=l920 lab=pd_n}
+C {lab_pin.sym} 1600 2130 0 0 {name=l921 lab=vss}
+T {keeper loop node: charge keeps the pd level shifter from a zero-charge flip} 1660 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CL6 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l922 lab=pdb_n}
+C {lab_pin.sym} 2000 2130 0 0 {name=l923 lab=vss}
+T {same as above} 2060 2040 0 0 0.2 0.2 {}

@@ -137,13 +137,13 @@ T {same as above} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=l80 lab=su}
 C {lab_pin.sym} 380 900 0 0 {name=l81 lab=pdb_n}
-C {lab_pin.sym} 420 870 0 1 {name=l82 lab=vcn}
-C {lab_pin.sym} 420 900 0 1 {name=l83 lab=vcn}
-T {precharges su to vcn in power-down} 460 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 870 0 1 {name=l82 lab=vclamp}
+C {lab_pin.sym} 420 900 0 1 {name=l83 lab=vclamp}
+T {precharges su to vclamp in power-down: a full kick at 1.8 V} 460 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CSU model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l84 lab=vcn}
+C {lab_pin.sym} 800 870 0 0 {name=l84 lab=vbat}
 C {lab_pin.sym} 800 930 0 0 {name=l85 lab=su}
-T {lifts su on a fast battery ramp} 860 840 0 0 0.2 0.2 {}
+T {lifts su on a battery ramp; to vbat, so discharging su draws on no ladder tap} 860 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MSK l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l86 lab=su}
 C {lab_pin.sym} 1180 900 0 0 {name=l87 lab=vbn}

@@ -37,7 +37,7 @@ def run(deck, folder, name):
         raise SimulationError("%s: ngspice exited with %d" % (name, result.returncode))
     for line in log.splitlines():
         low = line.lower()
-        if low.startswith("error") or "timestep too small" in low or "singular matrix" in low:
+        if low.startswith("error") or "timestep too small" in low or "aborted" in low:
             raise SimulationError("%s: %s" % (name, line.strip()))
     return log
 

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["spice/regulator.sp", "spice/xo_core.sp", "spice/pacexo.sp"]
 CORE = "@n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]"
 REFERENCE = "@n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]"
+LIVE_RAIL_V = 1.0
 VECTORS = ["v(xtop.vreg)", "v(xtop.amp_ok)", "i(vbat_source)", "v(pd)", CORE, REFERENCE]
 
 
@@ -78,7 +79,7 @@ def wakeup():
         measure.settle_time(time, core, release, pulse - 0.1e-3),
         measure.settle_time(time, core, pulse_end, stop),
     ]
-    return {
+    result = {
         "vreg_settle_ms": max(settle) * 1e3,
         "vreg_settle_pulse_ms": settle[1] * 1e3,
         "ibias_settle_ms": max(bias) * 1e3,
@@ -87,8 +88,14 @@ def wakeup():
         "iref_na": float(np.interp(stop, time, reference)) * 1e9,
         "vreg_peak_v": float(vreg.max()),
         "vreg_v": float(np.interp(stop, time, vreg)),
-        "amp_ok_level": float(np.interp(stop, time, table["v(xtop.amp_ok)"]) / np.interp(stop, time, vreg)),
     }
+    # amp_ok is a level of the regulated rail: with the rail down it has none, and the
+    # row is left without a figure rather than given a ratio of two small voltages
+    if result["vreg_v"] >= LIVE_RAIL_V:
+        result["amp_ok_level"] = float(np.interp(stop, time, table["v(xtop.amp_ok)"]) / result["vreg_v"])
+    else:
+        print("the rail is down (%.3f V): amp_ok has no level" % result["vreg_v"], file=sys.stderr)
+    return result
 
 
 def poweron():
