@@ -27,9 +27,9 @@ build/spice/%.spice: blocks/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
 
-# Run one bench at one corner, e.g. make sim BENCH=steady CORNER=ss_1v8_0c
+# Run one bench at one corner without mismatch, e.g. make sim BENCH=steady CORNER=ss_1v8_0c
 sim: netlist
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -14,6 +14,23 @@ Netlists from the wrong kit
    to ihp-sg13g2, deletes a target on error and rejects a netlist that holds a
    missing symbol.
 
+Motional inductance stalled the simulator
+   The 3.9 kH motional inductor stamps L/dt of about 1e10 next to picosiemens
+   of the core, and at the short steps of a battery ramp or a pd edge ngspice
+   stopped with 'timestep too small' at xi under every option tried; with the
+   crystal removed the same run passed. The fixture now makes Lm as a gyrator
+   (two 1 uS transconductors) loaded by a capacitor of Lm times 1e-12 F, which
+   is the same element without the stiff stamp; tests/test_crystal.py checks its
+   ring-down time and frequency. Each crystal pin also has the board's 1 TOhm to
+   ground, without which the xi-xo island floats while the core is off.
+
+Trapezoidal rule at pd edges
+   Even with the gyrator, the wake-up and power-on transients stopped at xi
+   when pd fell or the battery ramped, with 2 us steps and sometimes with
+   0.5 us. Those benches now run at 0.5 us with xmu = 0.3, a damped
+   trapezoidal rule; they judge rails and bias currents, not the crystal's
+   phase.
+
 Crystal damped by the integration method
    With ``method=gear`` at a 100 ns step the crystal fixture alone rang down
    with a 94 ms time constant instead of 98.3 ms, a numerical loss of about 4 %
@@ -37,6 +54,45 @@ Buffer loop gain by injection
    stays inside the buffer cell. bufloop computes T = H/(1 - H) from the
    closed-loop transfer, which agrees with an injection at the feedback
    transistor's gate on a copy of the cell.
+
+Regulator and power-down control
+--------------------------------
+
+Operating point falls into the dead state
+   At 1.8 V and 0 C ngspice's operating-point search failed and fell back to a
+   ramped 'transient op', which leaves the self-biased reference off: the
+   regloop and rneg benches read 0.06 V on vreg. Node sets from a good state did
+   not help. Both benches now run through pacexo/livepoint.py, which ramps the
+   battery in a transient as the chip does, takes every node voltage at its end
+   as a node set, and then runs the deck unchanged; the deck still checks that
+   its point is live (vreg above 1 V, start-up bias above 10 nA) before it
+   prints. regloop runs one copy of the regulator at two loads, since two copies
+   in one matrix defeated the search.
+
+Latches in the power-down timer stalled the simulator
+   The boost and reset timers each ended in a latch (an inverter and a weak
+   pull-down fed back), and the flip of that loop, with only device charge on
+   its nodes, stopped every transient that crossed it with 'timestep too
+   small'. The latches were removed: each timer capacitor charges monotonically
+   from a current source, so a slow inverter gives one edge. About 20 fF of MIM
+   capacitance on each timer output and on the level shifter's keeper loop
+   gives the edges charge.
+
+Ladder taps too weak for the cascode gates at 1.8 V, 0 C
+   The eight-diode ladder from vbat carries femtoamps at 1.8 V and 0 C, while
+   the NMOS cascode gates on its 5/8 tap draw about 20 pA (read from ideal tap
+   sources). The tap sagged from 1.1 to 0.4 V in 5 ms, the reference's NMOS
+   cascodes starved and vreg collapsed. With ideal taps the regulator held. The
+   NMOS cascode gates now take vclamp, one diode below vbat, which moves only
+   logarithmically with load and stays below 3.3 V at 3.6 V. A shorter ladder
+   (L of 1 um) did not hold the tap either and raised the power-down current at
+   ff 70 C to 10.9 nA.
+
+Start-up kick drawn from a ladder tap
+   The start-up capacitor hung from the 5/8 tap and was precharged from it, so
+   each wake-up pulled the tap down by charge sharing, and at 1.8 V the kick
+   was too weak to start the reference. The capacitor now hangs from vbat and
+   su is precharged from vclamp.
 
 Oscillator core
 ---------------

@@ -1,6 +1,10 @@
-"""Frequency against battery voltage, from the .ac impedance at the settled bias."""
+"""Frequency against battery voltage, from settled transients at four battery levels.
 
-import math
+At each level the macro is pumped to the first guess of the settled current, left to settle,
+and its period read over a window of the same run.  The numerical lengthening of the period
+by the trapezoidal rule is the same at every level, so it drops out of the spread.
+"""
+
 import os
 import pathlib
 import sys
@@ -8,66 +12,30 @@ import sys
 from pacexo import measure, spice, steady
 
 POINTS = 4
-
-
-def impedance_deck(bench, vbat, vgdc, frequency):
-    """Top level laid out flat so that vgdc can be held at its settled value."""
-    lines = ["impedance at the settled bias", ".include %s" % bench.header, ".include %s" % bench.netlist]
-    lines += [".include %s" % level for level in bench.levels if not level.endswith("pacexo.sp")]
-    lines += [
-        "vbat_source vbat 0 dc %g" % vbat,
-        "vpd_source pd 0 dc 0",
-        "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
-        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core",
-        "xout xi vsrep vreg 0 ib_out clk out_stage",
-        "cclk clk 0 {cload_clk}",
-        "vhold vgdc 0 dc %.6f" % vgdc,
-        "vtest xi xo dc 0 ac 1",
-        "cshunt xi xo {xtal_c0}",
-        "cpad_xi xi 0 {xtal_cpad}",
-        "cpad_xo xo 0 {xtal_cpad}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "ac lin 1 %.6f %.6f" % (frequency, frequency),
-        "let z = v(xi, xo) / (-i(vtest))",
-        "let reactance = imag(z)",
-        "let resistance = real(z)",
-        'echo "reactance = $&reactance"',
-        'echo "resistance = $&resistance"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def oscillation_frequency(lm, cm, reactance, guess):
-    """Solve w Lm - 1/(w Cm) = -X for the frequency at which the loop's phase closes."""
-    omega = 2 * math.pi * guess
-    for _ in range(5):
-        omega = math.sqrt((1 - reactance * omega * cm) / (lm * cm))
-    return omega / (2 * math.pi)
+WINDOW_CYCLES = 20
 
 
 def main(argv):
     levels = argv[1:]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/line"))
+    folder.mkdir(parents=True, exist_ok=True)
     bench = steady.Bench(levels, folder)
     low = float(os.environ["SIGNOFF_VBAT_MIN"])
     high = float(os.environ["SIGNOFF_VBAT_MAX"])
     try:
-        current, _ = steady.search(bench, bench.estimate())
+        current = bench.estimate()
         frequencies = []
         for index in range(POINTS):
             vbat = low + (high - low) * index / (POINTS - 1)
-            reading = bench.trial(current, name="bias_%d" % index, battery="dc %g" % vbat)
-            vgdc = reading.mean("v(xtop.vgdc)")
-            log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency), folder, "impedance_%d" % index)
-            reactance = spice.log_value(log, "reactance")
-            frequency = oscillation_frequency(bench.lm, bench.cm, reactance, bench.frequency)
-            frequencies.append(frequency)
-            print("vbat %.2f V: vgdc %.4f V, X %.1f kOhm, f %.4f Hz"
-                  % (vbat, vgdc, reactance / 1e3, frequency), flush=True)
+            reading = bench.trial(current, cycles=WINDOW_CYCLES, name="level_%d" % index,
+                                  battery="dc %g" % vbat)
+            vreg = reading.mean("v(xtop.vreg)")
+            if vreg < 1.0:
+                raise spice.SimulationError("level_%d: the rail is down (%.3f V)" % (index, vreg))
+            xi = reading.table["v(xi)"]
+            frequencies.append(1.0 / measure.period(reading.edges, WINDOW_CYCLES - 2))
+            print("vbat %.2f V: vreg %.4f V, swing %.1f mV, f %.4f Hz"
+                  % (vbat, vreg, (xi.max() - xi.min()) * 1e3, frequencies[-1]), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print("line failed: %s" % error, file=sys.stderr)
         return 1

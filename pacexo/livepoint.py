@@ -14,11 +14,11 @@ import pathlib
 import re
 import sys
 
-from pacexo import spice
+from pacexo import spice, transient
 
 RAMP_S = 10e-6
 POWERUP_S = 4e-3
-MAX_STEP_S = 2e-6
+MAX_STEP_S = 0.5e-6         # as the transient benches (doc/failures.rst)
 BATTERY = re.compile(r"^(v\S*\s+\S+\s+0\s+)dc\s+\{vdd\}\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -64,7 +64,7 @@ def powerup(circuit):
     if found != 1:
         raise spice.SimulationError("the deck needs exactly one battery source 'dc {vdd}', found %d" % found)
     return ramped + [
-        ".option method=gear",
+        transient.OPTIONS_MARK,
         ".tran %g %g 0 %g uic" % (MAX_STEP_S, POWERUP_S, MAX_STEP_S),
         ".control",
         "set num_threads=1",
@@ -105,8 +105,8 @@ def main(argv):
         circuit, control = split(deck_path)
         start = header() + circuit
         (folder / "powerup.txt").unlink(missing_ok=True)
-        spice.run("\n".join([title + ", power-up"] + header() + powerup(circuit) + [".end"]) + "\n",
-                  folder, "powerup")
+        transient.run_robust("\n".join([title + ", power-up"] + header() + powerup(circuit)
+                                        + [".end"]) + "\n", folder, "powerup")
         log = spice.run("\n".join([title] + start + nodesets(folder / "powerup.txt")
                                   + control + [".end"]) + "\n", folder, deck_path.stem)
     except spice.SimulationError as error:

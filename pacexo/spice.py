@@ -33,12 +33,16 @@ def run(deck, folder, name):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = result.stdout
     (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exited with %d" % (name, result.returncode))
     for line in log.splitlines():
         low = line.lower()
-        if low.startswith("error") or "timestep too small" in low or "aborted" in low:
+        if "timestep too small" in low:
+            raise SimulationError("%s: %s" % (name, line[low.index("timestep too small"):].strip()))
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "aborted" in low:
             raise SimulationError("%s: %s" % (name, line.strip()))
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d" % (name, result.returncode))
     return log
 
 

@@ -10,14 +10,18 @@ import numpy as np
 from pacexo import measure, spice
 
 PUMP_CYCLES = 3
-SETTLE_S = 6.0e-3
-FINAL_SETTLE_S = 10.0e-3
+SETTLE_S = 4.0e-3            # bias settling after the pump, in each search trial
+SEARCH_CYCLES = 20           # cycles measured in each search trial
+SEARCH_STEP_S = 250e-9
+FINAL_SETTLE_S = 4.0e-3      # settling before the measured window
+MEASURE_CYCLES = 40
+MAX_STEP_S = 100e-9          # step of the measured window; the crystal test rings down at it
 LOAD_CAP_F = 6.1e-12
-MEASURE_CYCLES = 100
-MAX_STEP_S = 100e-9
-SEARCH_STEP_S = 200e-9
 MAX_TRIALS = 6
 TOLERANCE = 0.05
+# First guess of the settled motional current: the balance that steady found at tt_3v3_27c
+# (fourth trial: 217 nA pumped, 83.5 kOhm against the crystal's 80 kOhm)
+SETTLED_GUESS_A = 220e-9
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.amp_ok)", "i(vbat_source)"]
 
@@ -50,18 +54,17 @@ class Bench:
         self.fixture = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crystal.inc"
 
     def estimate(self):
-        """Motional current for 180 mV peak to peak at xi."""
+        """First guess of the settled motional current."""
+        if SETTLED_GUESS_A:
+            return SETTLED_GUESS_A
         return 2 * math.pi * self.frequency * 0.09 * (LOAD_CAP_F + self.cpad)
 
-    def deck(self, current, cycles, battery="dc {vdd}", step=MAX_STEP_S, settle=SETTLE_S):
-        """Pump the motional branch to current, let the bias settle, then record."""
-        pump_time = PUMP_CYCLES / self.frequency
-        voltage = 2 * self.lm * current / pump_time
-        stop = pump_time + settle + cycles / self.frequency
-        lines = ["steady trial", ".include %s" % self.header, ".include %s" % self.netlist]
+    def circuit(self, pump_v, battery):
+        """The macro on its crystal, battery and pd source, without analysis."""
+        lines = [".include %s" % self.header, ".include %s" % self.netlist]
         lines += [".include %s" % level for level in self.levels]
         lines += [
-            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d" % (voltage, self.frequency, PUMP_CYCLES),
+            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d" % (pump_v, self.frequency, PUMP_CYCLES),
             ".include %s" % self.fixture,
             "vbat_source supply 0 %s" % battery,
             "rbat supply vbat 10",
@@ -70,6 +73,18 @@ class Bench:
             "xtop vbat 0 pd xi xo clk pacexo",
             "cclk clk 0 {cload_clk}",
             ".option method=trap reltol=1e-4",
+        ]
+        return lines
+
+    def pump_voltage(self, current):
+        return 2 * self.lm * current / (PUMP_CYCLES / self.frequency)
+
+    def deck(self, current, cycles, battery="dc {vdd}", step=SEARCH_STEP_S, settle=SETTLE_S):
+        """Pump the motional branch to current, let the bias settle, then record."""
+        pump_time = PUMP_CYCLES / self.frequency
+        stop = pump_time + settle + cycles / self.frequency
+        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery)
+        lines += [
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
             "set num_threads=1",
@@ -84,7 +99,7 @@ class Bench:
         ]
         return "\n".join(lines) + "\n", pump_time + settle
 
-    def trial(self, current, cycles=MEASURE_CYCLES // 3, name="trial", **options):
+    def trial(self, current, cycles=SEARCH_CYCLES, name="trial", **options):
         text, start = self.deck(current, cycles, **options)
         (self.folder / "trial.txt").unlink(missing_ok=True)
         spice.run(text, self.folder, name)
@@ -161,7 +176,8 @@ def search(bench, start):
 
 
 def figures(bench, current, trials):
-    reading = bench.trial(current, cycles=MEASURE_CYCLES, name="final", settle=FINAL_SETTLE_S)
+    reading = bench.trial(current, cycles=MEASURE_CYCLES, name="final", step=MAX_STEP_S,
+                          settle=FINAL_SETTLE_S)
     time, table, edges = reading.time, reading.table, reading.edges
     offset, vs_drift, envelope = reading.drift()
     vreg = reading.mean("v(xtop.vreg)")

@@ -63,7 +63,7 @@ def flatten(subcircuits, name, path, nodes, found):
 def sequence_deck():
     """Battery ramp with pd high, release, a 50 us pd pulse, then run on."""
     pd = "pwl(0 0 0.1m {vdd} 1m {vdd} 1.00001m 0 4m 0 4.00001m {vdd} 4.05m {vdd} 4.05001m 0)"
-    text = transient.deck("stress", "pwl(0 0 0.1m {vdd})", pd, 7e-3, 2e-6)
+    text = transient.deck("stress", "pwl(0 0 0.1m {vdd})", pd, 7e-3, transient.MAX_STEP_S)
     return text.replace("save %s" % " ".join(transient.VECTORS), "save all")
 
 
@@ -78,7 +78,7 @@ def main(argv):
     try:
         text = sequence_deck().replace("wrdata record.txt %s" % " ".join(transient.VECTORS), "wrdata record.txt all")
         (folder / "record.txt").unlink(missing_ok=True)
-        spice.run(text, folder, "stress")
+        transient.run_robust(text, folder, "stress")
         table = spice.read_table(folder / "record.txt", [])
     except (spice.SimulationError, measure.MeasureError) as error:
         print("stress failed: %s" % error, file=sys.stderr)

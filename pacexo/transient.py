@@ -13,6 +13,19 @@ LEVELS = ["spice/regulator.sp", "spice/xo_core.sp", "spice/pacexo.sp"]
 CORE = "@n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]"
 REFERENCE = "@n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]"
 LIVE_RAIL_V = 1.0
+# Integration settings, tried in this order (see run_robust): Gear's damping, KLU's pivoting
+# and a 10 uV vntol for the microvolt nodes; then damped trapezoidal rules and Gear with
+# Sparse 1.3 or looser tolerances.  These benches judge rails and bias currents, not the crystal's phase.
+OPTIONS_MARK = "* integration options"
+OPTION_SETS = (
+    ".option method=gear reltol=1e-4 klu vntol=1e-5",
+    ".option method=trap xmu=0.2 trtol=1 reltol=1e-4 klu vntol=1e-5",
+    ".option method=gear reltol=1e-4 vntol=1e-5",
+    ".option method=trap xmu=0.3 reltol=1e-4 vntol=1e-5",
+    ".option method=gear reltol=1e-3 klu vntol=1e-5 abstol=1e-11",
+)
+# 2 us steps stall ngspice on a 10 us battery ramp at ss (doc/failures.rst); 0.5 us does not
+MAX_STEP_S = 0.5e-6
 VECTORS = ["v(xtop.vreg)", "v(xtop.amp_ok)", "i(vbat_source)", "v(pd)", CORE, REFERENCE]
 
 
@@ -32,7 +45,7 @@ def deck(title, battery, pd_drive, stop, step):
         "rpd pd_drive pd 1k",
         "xtop vbat 0 pd xi xo clk pacexo",
         "cclk clk 0 {cload_clk}",
-        ".option method=gear reltol=1e-4",
+        OPTIONS_MARK,
         ".tran %g %g 0 %g" % (step, stop, step),
         ".control",
         "set num_threads=1",
@@ -48,10 +61,29 @@ def deck(title, battery, pd_drive, stop, step):
     return "\n".join(lines) + "\n"
 
 
+def run_robust(text, folder, name):
+    """Run a transient deck with each integration setting in turn until one finishes.
+
+    ngspice stalls with 'timestep too small' on xi at some battery ramps and pd edges, where
+    the crystal pins sit at microvolts with the core off, and which setting stalls changes from
+    corner to corner (doc/failures.rst).  A stall is not a figure: the next setting runs, and
+    after the last one the bench fails.  Any other error fails at once.
+    """
+    for attempt, options in enumerate(OPTION_SETS):
+        try:
+            return spice.run(text.replace(OPTIONS_MARK, options), folder, name)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(OPTION_SETS) - 1:
+                raise
+            # no '=' in this line: the sign-off reads every 'name = value' line as a figure
+            print("%s: setting %d stalled (see %s.log), next setting" % (name, attempt + 1, name),
+                  file=sys.stderr, flush=True)
+
+
 def record(text, name):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/" + name))
     (folder / "record.txt").unlink(missing_ok=True)
-    spice.run(text, folder, name)
+    run_robust(text, folder, name)
     table = spice.read_table(folder / "record.txt", [])
     renamed = {}
     for key, value in table.items():
@@ -68,7 +100,7 @@ def wakeup():
     release, pulse, pulse_end, stop = 0.1e-3, 5.0e-3, 5.05e-3, 10.0e-3
     pd = "pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (
         release, release + 10e-9, pulse, pulse + 10e-9, pulse_end, pulse_end + 10e-9)
-    table = record(deck("wake-up", "dc {vdd}", pd, stop, 2e-6), "wakeup")
+    table = record(deck("wake-up", "dc {vdd}", pd, stop, MAX_STEP_S), "wakeup")
     time, vreg, core = table["time"], table["v(xtop.vreg)"], table["core"]
     reference = table["reference"]
     settle = [
@@ -104,7 +136,7 @@ def poweron():
     for ramp in (10e-6, 10e-3):
         stop = ramp + 8e-3
         battery = "pwl(0 0 %g {vdd})" % ramp
-        table = record(deck("power-on", battery, "dc 0", stop, 2e-6), "poweron")
+        table = record(deck("power-on", battery, "dc 0", stop, MAX_STEP_S), "poweron")
         time = table["time"]
         results.append({
             "ibias_na": float(np.interp(stop, time, table["core"])) * 1e9,

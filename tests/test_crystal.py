@@ -46,3 +46,8 @@ def test_ring_down(tmp_path):
         amplitudes.append(measure.amplitude(time, current, window))
     slope, _ = np.polyfit(centres, np.log(amplitudes), 1)
     assert -1 / slope == pytest.approx(2 * LM / RM, rel=0.01)
+    # and it rings at the pulled resonance: Cm in series with C0 and the two pin loads
+    load = 1.5e-12 + 0.5 * (6e-12 + 1e-12)
+    expected = 1 / (2 * np.pi * np.sqrt(LM * CM)) * np.sqrt(1 + CM / load)
+    measured = (edges.size - 1) / (edges[-1] - edges[0])
+    assert measured == pytest.approx(expected, rel=1e-4)
