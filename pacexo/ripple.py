@@ -14,8 +14,8 @@ import sys
 
 from pacexo import measure, spice, steady
 
-SETTLE_S = 0.5e-3
-WINDOW_CYCLES = 10
+SETTLE_S = 0.3e-3
+WINDOW_CYCLES = 8
 STEPS_S = (20e-9, 10e-9)
 AGREEMENT_PPM = 0.1
 
