@@ -1,18 +1,81 @@
-"""Frequency against battery voltage, from settled transients at four battery levels.
+"""Frequency against battery voltage, from the .ac impedance that the crystal sees.
 
-At each level the macro is pumped to the first guess of the settled current, left to settle,
-and its period read over a window of the same run.  The numerical lengthening of the period
-by the trapezoidal rule is the same at every level, so it drops out of the spread.
+At each of four battery levels a trial settles the amplitude loop, and the mean of vgdc over
+its window is the settled bias.  With vgdc held there, the crystal's motional branch is
+replaced by a test source between xi and xo and the impedance Z that it sees at 32.768 kHz
+gives the oscillation frequency through the pulling equation
+w Lm - 1/(w Cm) = -Im(Z).  The operating point of that deck is found as the chip finds it
+(see pacexo/livepoint.py): the battery is ramped in a transient, and the node voltages at its
+end guide the operating point.  The deck checks that the rail and the start-up bias are live.
 """
 
+import math
 import os
 import pathlib
 import sys
 
-from pacexo import measure, spice, steady
+from pacexo import livepoint, measure, spice, steady, transient
 
 POINTS = 4
-WINDOW_CYCLES = 20
+POWERUP_S = 4e-3
+
+
+def circuit(bench, battery, vgdc):
+    """Top level laid out flat so that vgdc can be held at its settled value."""
+    lines = [".include %s" % bench.header, ".include %s" % bench.netlist]
+    lines += [".include %s" % level for level in bench.levels if not level.endswith("pacexo.sp")]
+    lines += [
+        "vbat_source vbat 0 %s" % battery,
+        "vpd_source pd 0 dc 0",
+        "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
+        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core",
+        "xout xi vsrep vreg 0 ib_out clk out_stage",
+        "cclk clk 0 {cload_clk}",
+        "vhold vgdc 0 dc %.6f" % vgdc,
+        "vtest xi xo dc 0 ac 1",
+        "cshunt xi xo {xtal_c0}",
+        "cpad_xi xi 0 {xtal_cpad}",
+        "cpad_xo xo 0 {xtal_cpad}",
+    ]
+    return lines
+
+
+def powerup_deck(bench, vbat, vgdc):
+    battery = "pwl(0 0 %g %g)" % (livepoint.RAMP_S, vbat)
+    step = transient.MAX_STEP_S
+    return "\n".join(["impedance circuit, power-up"] + circuit(bench, battery, vgdc) + [
+        transient.OPTIONS_MARK,
+        ".tran %g %g %g %g uic" % (step, POWERUP_S, POWERUP_S - 4 * step, step),
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=8", "wrdata powerup.txt all", ".endc", ".end"]) + "\n"
+
+
+def impedance_deck(bench, vbat, vgdc, frequency, nodesets):
+    return "\n".join(["impedance at the settled bias"] + circuit(bench, "dc %g" % vbat, vgdc)
+                     + nodesets + [
+        ".control",
+        "set num_threads=1",
+        "op",
+        'echo "vreg_v = $&v(vreg)"',
+        "let ibias = 1e9 * @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]",
+        'echo "ibias_na = $&ibias"',
+        "ac lin 1 %.6f %.6f" % (frequency, frequency),
+        "let z = v(xi, xo) / (-i(vtest))",
+        "let reactance = imag(z)",
+        "let resistance = real(z)",
+        'echo "reactance = $&reactance"',
+        'echo "resistance = $&resistance"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def oscillation_frequency(lm, cm, reactance, guess):
+    """Solve w Lm - 1/(w Cm) = -X for the frequency at which the loop's phase closes."""
+    omega = 2 * math.pi * guess
+    for _ in range(5):
+        omega = math.sqrt((1 - reactance * omega * cm) / (lm * cm))
+    return omega / (2 * math.pi)
 
 
 def main(argv):
@@ -27,15 +90,23 @@ def main(argv):
         frequencies = []
         for index in range(POINTS):
             vbat = low + (high - low) * index / (POINTS - 1)
-            reading = bench.trial(current, cycles=WINDOW_CYCLES, name="level_%d" % index,
-                                  battery="dc %g" % vbat)
-            vreg = reading.mean("v(xtop.vreg)")
-            if vreg < 1.0:
-                raise spice.SimulationError("level_%d: the rail is down (%.3f V)" % (index, vreg))
-            xi = reading.table["v(xi)"]
-            frequencies.append(1.0 / measure.period(reading.edges, WINDOW_CYCLES - 2))
-            print("vbat %.2f V: vreg %.4f V, swing %.1f mV, f %.4f Hz"
-                  % (vbat, vreg, (xi.max() - xi.min()) * 1e3, frequencies[-1]), flush=True)
+            reading = bench.trial(current, name="bias_%d" % index, battery="dc %g" % vbat)
+            vgdc = reading.mean("v(xtop.vgdc)")
+            (folder / "powerup.txt").unlink(missing_ok=True)
+            transient.run_robust(powerup_deck(bench, vbat, vgdc), folder, "powerup_%d" % index)
+            nodesets = livepoint.nodesets(folder / "powerup.txt")
+            log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency, nodesets), folder,
+                            "impedance_%d" % index)
+            vreg = spice.log_value(log, "vreg_v")
+            ibias = spice.log_value(log, "ibias_na")
+            if vreg < 1.0 or ibias < 10:
+                raise spice.SimulationError("impedance_%d: the operating point is not live "
+                                            "(vreg %.3f V, start-up bias %.3g nA)" % (index, vreg, ibias))
+            reactance = spice.log_value(log, "reactance")
+            frequency = oscillation_frequency(bench.lm, bench.cm, reactance, bench.frequency)
+            frequencies.append(frequency)
+            print("vbat %.2f V: vgdc %.4f V, X %.1f kOhm, f %.4f Hz"
+                  % (vbat, vgdc, reactance / 1e3, frequency), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print("line failed: %s" % error, file=sys.stderr)
         return 1
