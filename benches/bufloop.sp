@@ -1,53 +1,56 @@
-lpf_buffer unity-gain loop with its filter capacitor
+lpf_buffer loop in the whole macro, at the live start-up operating point
 
-* corner levels from the temperature
-Bvreg vreg 0 V = temper < 10 ? 1.1 : (temper > 50 ? 1.35 : 1.2)
-Bxi xsrc 0 V = temper < 10 ? 0.56 : (temper > 50 ? 0.38 : 0.49)
-Bib vreg ib_buf I = 2n * (temper < 10 ? 0.68 : (temper > 50 ? 1.2 : 1.0))
-Iboost vreg ib_bufboost 0
+.include ../spice/regulator.sp
+.include ../spice/xo_core.sp
+.include ../spice/pacexo.sp
 
-* xi through the core's source impedance
-Vac xdrive xsrc dc 0 ac 1
-Rxi xdrive xi 10k
-Cxi xi 0 7p
+* battery through its source resistance, pd driven low
+vbat_source supply 0 dc {vdd}
+rbat supply vbat 10
+vpd_source pd_drive 0 dc 0
+rpd pd_drive pd 1k
 
-xdut xi vgdc vreg 0 ib_buf ib_bufboost lpf_buffer
+xtop vbat 0 pd xi xo clk pacexo
+cclk clk 0 {cload_clk}
 
-* filter capacitor and the reference transistors
-xclf vgdc 0 cap_cmim w=81.6u l=81.6u
-xm3a m3d vgdc m3s 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
-xm3b m3d vgdc m3s 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
-xm3c m3d vgdc m3s 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
-Vm3d m3d 0 0.65
-Vm3s m3s 0 0.02
+* The motional branch is replaced by a test source between xi and xo; C0 and the pads stay.
+* The buffer sees xi from the core as it is, with the regulator's rail and bias currents.
+vtest xi xo dc 0 ac 1
+cshunt xi xo {xtal_c0}
+cpad_xi xi 0 {xtal_cpad}
+cpad_xo xo 0 {xtal_cpad}
 
 .control
 set num_threads=1
-
-* operating point
 op
-let offset_mv = 1000 * (v(vgdc) - v(xi))
-let tail_headroom_mv = 1000 * v(xdut.tail)
-let supply_na = -1e9 * i(bvreg)
-echo "xi_v = $&v(xi)"
-echo "vgdc_v = $&v(vgdc)"
+let ibias = 1e9 * @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+echo "ibias_na = $&ibias"
+echo "vreg_v = $&v(xtop.vreg)"
+let offset_mv = 1000 * (v(xtop.vgdc) - v(xi))
 echo "offset_mv = $&offset_mv"
-echo "tail_headroom_mv = $&tail_headroom_mv"
-echo "supply_na = $&supply_na"
+set live = 0
+if ibias > 10
+  set live = 1
+end
 
 * The cell ties vgdc to its inverting input inside, so no pin of the loop can take an
-* injection source. The loop gain comes from the closed-loop transfer as T = H/(1-H),
-* which is exact for unity feedback and matches an injection at the MPF gate.
+* injection source. The loop gain comes from the closed-loop transfer from xi to vgdc as
+* T = H/(1-H), which is exact for unity feedback.
 ac dec 40 1 1e6
-let h = v(vgdc) / v(xi)
+let h = v(xtop.vgdc) / v(xi)
 let t = h / (1 - h)
 let tmag = db(t)
 let tph = 180 / pi * cph(t)
 meas ac ugf_hz when tmag=0 fall=1
 meas ac phase_deg find tph at=ugf_hz
-let pm_deg = 180 + phase_deg
+let pm = 180 + phase_deg
 let dc_gain_db = tmag[0]
-echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
+* the margin counts only at the live start-up bias
+if $live = 1
+  echo "pm_deg = $&pm"
+else
+  echo "buffer loop skipped: the start-up bias is not live"
+end
 .endc
 .end

@@ -10,8 +10,9 @@ cgyr gyr 0 {xtal_lm*1e-12}
 cmot xm1 xm2 {xtal_cm}
 rmot xm2 xm3 {xtal_rm}
 vmot xm3 xm4 dc 0
-vpump_on xm4 xm5 dc 0 sin(0 {pump_v} {pump_f} 0 0)
-vpump_off xm5 xo dc 0 sin(0 {-pump_v} {pump_f} {pump_cycles/pump_f} 0)
+* the burst starts after pump_delay, so that a bench can let the rail come up first
+vpump_on xm4 xm5 dc 0 sin(0 {pump_v} {pump_f} {pump_delay} 0)
+vpump_off xm5 xo dc 0 sin(0 {-pump_v} {pump_f} {pump_delay+pump_cycles/pump_f} 0)
 cshunt xi xo {xtal_c0}
 cpad_xi xi 0 {xtal_cpad}
 cpad_xo xo 0 {xtal_cpad}

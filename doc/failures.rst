@@ -94,6 +94,23 @@ Start-up kick drawn from a ladder tap
    was too weak to start the reference. The capacitor now hangs from vbat and
    su is precharged from vclamp.
 
+Dead operating point at 1.8 V, 0 C: still open
+   At ss 1.8 V 0 C the regulator has a DC state with vreg near 0.05 V while the
+   reference runs, and the operating-point search lands in it even from node
+   sets taken at the end of a live power-up transient (regloop, rneg and
+   bufloop at ss). In transients the rail comes up within 1.6 ms (wakeup
+   bench), so the steady bench waits for it before pumping the crystal when its
+   operating point is dead. The small-signal rows at ss stay without a figure
+   until the regulator's second DC state is removed.
+
+Floating stack nodes in the stress bench: still open
+   Nodes between series devices that are both off (the start-up stack in
+   ptat_ref, the vref divider) have no DC path, and the power-down and wake-up
+   edges pump them to 13.8 V and to -4.7 V in simulation, so the stress rows
+   read 13.7 to 14.9 V on thick oxide. Real junction and channel leakage would
+   hold these nodes; the stacks need keepers before the stress figures mean
+   anything.
+
 Oscillator core
 ---------------
 

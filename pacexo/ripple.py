@@ -49,6 +49,7 @@ def main(argv):
     bench.folder.mkdir(parents=True, exist_ok=True)
     ripple = float(os.environ["SIGNOFF_RIPPLE_VPP"])
     try:
+        bench.find_live_point()
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)

@@ -17,7 +17,9 @@ FINAL_SETTLE_S = 4.0e-3      # settling before the measured window
 MEASURE_CYCLES = 40
 MAX_STEP_S = 100e-9          # step of the measured window; the crystal test rings down at it
 LOAD_CAP_F = 6.1e-12
-MAX_TRIALS = 6
+MAX_TRIALS = 8
+LIVE_RAIL_V = 1.0
+DEAD_OP_PUMP_DELAY_S = 2.5e-3  # the rail settles within 1.6 ms of power-up at ss (wakeup bench)
 TOLERANCE = 0.05
 # First guess of the settled motional current: the balance that steady found at tt_3v3_27c
 # (fourth trial: 217 nA pumped, 83.5 kOhm against the crystal's 80 kOhm)
@@ -52,6 +54,38 @@ class Bench:
         series = 1.0 / (2 * math.pi * math.sqrt(self.lm * self.cm))
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
         self.fixture = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crystal.inc"
+        self.nodesets = []
+        self.pump_delay = 0.0
+
+    def find_live_point(self):
+        """Node sets from a battery ramp, so that every trial starts from the live state.
+
+        At 1.8 V, 0 C the operating-point search can fall into the dead state of the
+        self-biased reference (doc/failures.rst); the ramp starts it as the chip does.
+        """
+        from pacexo import livepoint, transient
+        step = transient.MAX_STEP_S
+        lines = ["steady power-up"] + self.circuit(0.0, "pwl(0 0 %g {vdd})" % livepoint.RAMP_S)
+        lines = [line for line in lines if not line.startswith(".option")]
+        lines += [
+            transient.OPTIONS_MARK,
+            ".tran %g %g %g %g uic" % (step, livepoint.POWERUP_S, livepoint.POWERUP_S - 4 * step, step),
+            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=8", "wrdata powerup.txt all", ".endc", ".end",
+        ]
+        (self.folder / "powerup.txt").unlink(missing_ok=True)
+        transient.run_robust("\n".join(lines) + "\n", self.folder, "powerup")
+        self.nodesets = [line for line in livepoint.nodesets(self.folder / "powerup.txt")
+                         if not line.startswith((".nodeset v(xm", ".nodeset v(gyr"))]
+        # Where even so the operating point is dead, the transient brings the rail up itself;
+        # the pump then waits until it is up, or the burst would be lost on a dead core.
+        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}") + self.nodesets
+        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"', ".endc", ".end"]
+        log = spice.run("\n".join(lines) + "\n", self.folder, "op")
+        if spice.log_value(log, "vreg_v") < LIVE_RAIL_V:
+            self.pump_delay = DEAD_OP_PUMP_DELAY_S
+            print("the operating point is dead: the pump waits %g ms" % (self.pump_delay * 1e3),
+                  file=sys.stderr, flush=True)
 
     def estimate(self):
         """First guess of the settled motional current."""
@@ -64,7 +98,8 @@ class Bench:
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
         lines += [".include %s" % level for level in self.levels]
         lines += [
-            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d" % (pump_v, self.frequency, PUMP_CYCLES),
+            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d pump_delay=%g"
+            % (pump_v, self.frequency, PUMP_CYCLES, self.pump_delay),
             ".include %s" % self.fixture,
             "vbat_source supply 0 %s" % battery,
             "rbat supply vbat 10",
@@ -81,9 +116,9 @@ class Bench:
 
     def deck(self, current, cycles, battery="dc {vdd}", step=SEARCH_STEP_S, settle=SETTLE_S):
         """Pump the motional branch to current, let the bias settle, then record."""
-        pump_time = PUMP_CYCLES / self.frequency
+        pump_time = self.pump_delay + PUMP_CYCLES / self.frequency
         stop = pump_time + settle + cycles / self.frequency
-        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery)
+        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery) + self.nodesets
         lines += [
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
@@ -149,8 +184,15 @@ class Reading:
 
 
 def search(bench, start):
-    """Secant search of the motional current at which the circuit's loss equals Rm."""
+    """Search of the motional current at which the circuit's loss equals Rm.
+
+    Secant steps while no bracket is known; once one trial has read more and another less
+    than Rm, each guess stays inside the tightest such bracket (regula falsi, or its middle
+    when the secant leaves it), so a reading that the unsettled bias has made noisy cannot
+    throw the search out of the interval where the balance lies.
+    """
     points = []
+    below, above = None, None        # (current, excess) with excess < 0 and > 0
     current = start
     for count in range(MAX_TRIALS):
         reading = bench.trial(current, name="trial%d" % count, step=SEARCH_STEP_S)
@@ -161,11 +203,24 @@ def search(bench, start):
               "offset %.2f mV, vs drift %.2f mV, envelope %.3f %%/ms"
               % (count, current * 1e9, measured * 1e9, resistance / 1e3,
                  offset * 1e3, vs_drift * 1e3, envelope), flush=True)
-        points.append((current, resistance - bench.rm))
-        if abs(resistance - bench.rm) < TOLERANCE * bench.rm:
+        excess = resistance - bench.rm
+        points.append((current, excess))
+        if abs(excess) < TOLERANCE * bench.rm:
             return current, count + 1
+        # more negative resistance than Rm: the amplitude grows, the balance lies above
+        if excess > 0 and (above is None or current > above[0]):
+            above = (current, excess)
+        if excess < 0 and (below is None or current < below[0]):
+            below = (current, excess)
+        if above and below and above[0] < below[0]:
+            (x0, y0), (x1, y1) = above, below
+            guess = x1 - y1 * (x1 - x0) / (y1 - y0)
+            if not x0 < guess < x1:
+                guess = 0.5 * (x0 + x1)
+            current = guess
+            continue
         if len(points) < 2:
-            current = current * (1.25 if resistance > bench.rm else 0.8)
+            current = current * (1.25 if excess > 0 else 0.8)
             continue
         (x0, y0), (x1, y1) = points[-2], points[-1]
         if y1 == y0:
@@ -209,6 +264,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", "build/steady")
     bench = Bench(levels, folder)
     try:
+        bench.find_live_point()
         current, trials = search(bench, bench.estimate())
         result = figures(bench, current, trials)
     except (spice.SimulationError, measure.MeasureError) as error:

@@ -37,7 +37,7 @@ def deck(title, battery, pd_drive, stop, step):
     lines = [title, ".include %s" % header, ".include %s" % netlist]
     lines += [".include %s" % (ROOT / level) for level in LEVELS]
     lines += [
-        ".param pump_v=0 pump_f=32768 pump_cycles=1",
+        ".param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0",
         ".include %s" % (ROOT / "benches" / "crystal.inc"),
         "vbat_source supply 0 %s" % battery,
         "rbat supply vbat 10",

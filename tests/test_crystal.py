@@ -16,7 +16,7 @@ def test_ring_down(tmp_path):
     deck = "\n".join([
         "crystal ring-down",
         ".param xtal_rm=%g xtal_lm=%g xtal_cm=%g xtal_c0=1.5e-12 xtal_cpad=1e-12" % (RM, LM, CM),
-        ".param pump_v=10 pump_f=%g pump_cycles=%d" % (frequency, steady.PUMP_CYCLES),
+        ".param pump_v=10 pump_f=%g pump_cycles=%d pump_delay=0" % (frequency, steady.PUMP_CYCLES),
         ".include %s" % (ROOT / "benches" / "crystal.inc"),
         "cload_xi xi 0 6p",
         "cload_xo xo 0 6p",

@@ -1,5 +1,7 @@
 """Settled-state search on a circuit with a known answer."""
 
+import math
+
 import pytest
 
 from pacexo import steady
@@ -40,4 +42,22 @@ def test_search_finds_balance():
 
 def test_search_from_above():
     current, _ = steady.search(FakeBench(), 260e-9)
+    assert current == pytest.approx(180e-9, rel=0.05)
+
+
+class BumpyReading(FakeReading):
+    """A loss with a bump above the balance, as an unsettled bias can make the readings."""
+
+    def negative_resistance(self):
+        return super().negative_resistance() + 150e3 * math.exp(-((self.current - 300e-9) / 40e-9) ** 2)
+
+
+class BumpyBench(FakeBench):
+    def trial(self, current, **options):
+        self.calls += 1
+        return BumpyReading(current)
+
+
+def test_search_stays_in_its_bracket():
+    current, _ = steady.search(BumpyBench(), 330e-9)
     assert current == pytest.approx(180e-9, rel=0.05)

@@ -18,6 +18,12 @@ core draws only the current that the crystal needs.
                                   └─► out_stage ◄─ xi ─► replica ─► restorer ─► clk
 ```
 
+This is a first cut: every analog block is on transistors and the whole macro
+oscillates at the typical corner. The slow and fast corners, the layout, the
+Python model, the clock_ok counter with its flow, and the datasheet are not
+done yet; `signoff/pending` lists every row and part that is not met or not
+built, with its figure and reason.
+
 ## Results
 
 RESULTS_TABLE
@@ -25,10 +31,10 @@ RESULTS_TABLE
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3
-with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. The
-last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failure stands on the pending list,
-`signoff/pending`.
+with numpy, scipy and pytest, and `signoff`, the sign-off tool that the
+project needs. The last line of `signoff run` is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
+on the pending list, `signoff/pending`.
 
 Simulate the settled macro at the typical corner and print its figures:
 
@@ -47,7 +53,7 @@ Run the tests and the whole sign-off as CI does:
 | blocks/ | xschem leaf cells, one block a file |
 | spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo |
 | benches/ | ngspice decks and the crystal fixture |
-| pacexo/ | measurement code and command benches (settled-state search, ripple, line, wake-up, stress) |
+| pacexo/ | measurement code and command benches (settled-state search, ripple, line, wake-up, stress, live operating point) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code; tests/faults holds planted faults |
 | doc/ | design review and design failures |
