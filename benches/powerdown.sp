@@ -4,7 +4,7 @@ power-down battery current
 .include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .include crystal.inc
-.param pump_v=0 pump_f=32768 pump_cycles=1
+.param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 
 * battery ramps up with pd tied high through its driver
 vbat_source supply 0 pwl(0 0 100u {vdd})

@@ -113,25 +113,35 @@ checked here with the shortest bench that shows them.
      - serious
      - steady prints amp_ok_level and wakeup prints it once the start-up bias
        has settled.
-     - rows amp_ok_settled, amp_ok_settled_mismatch and amp_ok_startup
+     - rows amp_ok_settled, amp_ok_settled_mismatch and amp_ok_startup. amp_ok
+       is high in steady at tt, ss and in all ten mismatch samples, and low at
+       the start-up bias at tt and ff; at ss_1v8_0c it is already high at the
+       start-up bias, so amp_ok_startup is on the pending list
    * - S3
      - rst_n from the battery domain could put vbat on the counter's
        thin-oxide gates.
      - serious
      - rst_n is driven by a thick-oxide stage supplied from vreg.
-     - stress bench covers pd_ctrl's devices; the counter's first cells load
-       rst_n once the counter is built
+     - rst_n swings from 0 to vreg: its last stage (MRP1, MRP2, MRN1, MRN2 in
+       pd_ctrl) is thick oxide on vreg, and the stress bench holds its devices.
+       Loading rst_n and amp_ok with the counter's first cells waits for the
+       counter and is on the pending list
    * - S4
      - Waking with the crystal still ringing can latch a false amp_ok, because
        amp_ok is also true before the loop has started.
      - serious
      - rst_n is held low until the loop has settled after the boost.
-     - wakeup bench; the partly rung-down case waits for the counter
+     - pd_ctrl's second timer holds rst_n low for C2's charge after the boost
+       ends (wakeup bench: the start-up bias settles within 1.7 to 4.6 ms of
+       release over corners). The wake-up with a partly rung-down crystal, read
+       at the release of rst_n, is not built yet and is on the pending list
    * - S5
      - On a 1.2 V rail the amplitude loop's mirror has hundreds of millivolts
        across it, so the low-headroom mirror is never exercised.
      - serious
-     - Open. The core NMOS is thick oxide, which raises vs so that the mirror
-       runs with tens of millivolts at ss 0 C, but not at the typical corner.
-       A rail that tracks the core is a change to the rail plan.
-     - row mirror_headroom, on the pending list
+     - Open. steady reads 557 mV across the mirror at tt_3v3_27c and 437 mV at
+       ss_1v8_0c, so the case holds. A rail that tracks the core's two
+       gate-source voltages is a change to the rail plan, which needs its own
+       review before design work.
+     - row mirror_headroom (steady.mirror_vsd_mv at most 100 mV), on the pending
+       list

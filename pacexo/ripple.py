@@ -49,7 +49,9 @@ def main(argv):
     bench.folder.mkdir(parents=True, exist_ok=True)
     ripple = float(os.environ["SIGNOFF_RIPPLE_VPP"])
     try:
-        bench.find_live_point()
+        if not bench.find_live_point():
+            # the pair would spend its 10 ns steps waiting for the rail to come up
+            raise spice.SimulationError("the operating point is dead; no ripple pair is run")
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)

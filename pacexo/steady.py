@@ -18,7 +18,17 @@ MEASURE_CYCLES = 40
 MAX_STEP_S = 100e-9          # step of the measured window; the crystal test rings down at it
 LOAD_CAP_F = 6.1e-12
 MAX_TRIALS = 8
+STEP_FACTOR = 1.5            # step of the current until the balance is bracketed
 LIVE_RAIL_V = 1.0
+OPTIONS_MARK = "* integration options"
+# Trapezoidal integration without damping, so that the crystal keeps its energy (see
+# tests/test_crystal.py); a stalled run is repeated with a 10 uV vntol for the microvolt
+# nodes, then with KLU's pivoting (doc/failures.rst).
+OPTION_SETS = (
+    ".option method=trap reltol=1e-4",
+    ".option method=trap reltol=1e-4 vntol=1e-5",
+    ".option method=trap reltol=1e-4 klu vntol=1e-5",
+)
 DEAD_OP_PUMP_DELAY_S = 2.5e-3  # the rail settles within 1.6 ms of power-up at ss (wakeup bench)
 TOLERANCE = 0.05
 # First guess of the settled motional current: the balance that steady found at tt_3v3_27c
@@ -57,16 +67,28 @@ class Bench:
         self.nodesets = []
         self.pump_delay = 0.0
 
+    def operating_point_live(self):
+        """Whether the deck's own operating point has the rail up."""
+        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}") + self.nodesets
+        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"', ".endc", ".end"]
+        log = spice.run("\n".join(lines).replace(OPTIONS_MARK, OPTION_SETS[0]) + "\n", self.folder, "op")
+        return spice.log_value(log, "vreg_v") >= LIVE_RAIL_V
+
     def find_live_point(self):
-        """Node sets from a battery ramp, so that every trial starts from the live state.
+        """Make every trial start from the live state, or wait for the rail where it can't.
 
         At 1.8 V, 0 C the operating-point search can fall into the dead state of the
-        self-biased reference (doc/failures.rst); the ramp starts it as the chip does.
+        self-biased reference (doc/failures.rst).  Node sets from a battery ramp, which starts
+        it as the chip does, are tried first.  Where even so the operating point is dead, the
+        transient brings the rail up itself and the pump waits until it is up, or the burst
+        would be lost on a dead core.  Returns whether the operating point is live.
         """
+        if self.operating_point_live():
+            return True
         from pacexo import livepoint, transient
         step = transient.MAX_STEP_S
         lines = ["steady power-up"] + self.circuit(0.0, "pwl(0 0 %g {vdd})" % livepoint.RAMP_S)
-        lines = [line for line in lines if not line.startswith(".option")]
+        lines = [line for line in lines if line != OPTIONS_MARK]
         lines += [
             transient.OPTIONS_MARK,
             ".tran %g %g %g %g uic" % (step, livepoint.POWERUP_S, livepoint.POWERUP_S - 4 * step, step),
@@ -77,15 +99,12 @@ class Bench:
         transient.run_robust("\n".join(lines) + "\n", self.folder, "powerup")
         self.nodesets = [line for line in livepoint.nodesets(self.folder / "powerup.txt")
                          if not line.startswith((".nodeset v(xm", ".nodeset v(gyr"))]
-        # Where even so the operating point is dead, the transient brings the rail up itself;
-        # the pump then waits until it is up, or the burst would be lost on a dead core.
-        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}") + self.nodesets
-        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"', ".endc", ".end"]
-        log = spice.run("\n".join(lines) + "\n", self.folder, "op")
-        if spice.log_value(log, "vreg_v") < LIVE_RAIL_V:
-            self.pump_delay = DEAD_OP_PUMP_DELAY_S
-            print("the operating point is dead: the pump waits %g ms" % (self.pump_delay * 1e3),
-                  file=sys.stderr, flush=True)
+        if self.operating_point_live():
+            return True
+        self.pump_delay = DEAD_OP_PUMP_DELAY_S
+        print("the operating point is dead: the pump waits %g ms" % (self.pump_delay * 1e3),
+              file=sys.stderr, flush=True)
+        return False
 
     def estimate(self):
         """First guess of the settled motional current."""
@@ -107,7 +126,7 @@ class Bench:
             "rpd pd_drive pd 1k",
             "xtop vbat 0 pd xi xo clk pacexo",
             "cclk clk 0 {cload_clk}",
-            ".option method=trap reltol=1e-4",
+            OPTIONS_MARK,
         ]
         return lines
 
@@ -123,6 +142,7 @@ class Bench:
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
             "set num_threads=1",
+            "save %s" % " ".join(VECTORS),
             "run",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -137,7 +157,9 @@ class Bench:
     def trial(self, current, cycles=SEARCH_CYCLES, name="trial", **options):
         text, start = self.deck(current, cycles, **options)
         (self.folder / "trial.txt").unlink(missing_ok=True)
-        spice.run(text, self.folder, name)
+        from pacexo import transient
+        transient.run_robust(text.replace(OPTIONS_MARK, transient.OPTIONS_MARK), self.folder, name,
+                             OPTION_SETS)
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
         return Reading(table, start, cycles)
@@ -186,13 +208,13 @@ class Reading:
 def search(bench, start):
     """Search of the motional current at which the circuit's loss equals Rm.
 
-    Secant steps while no bracket is known; once one trial has read more and another less
-    than Rm, each guess stays inside the tightest such bracket (regula falsi, or its middle
-    when the secant leaves it), so a reading that the unsettled bias has made noisy cannot
-    throw the search out of the interval where the balance lies.
+    Until one trial has read more and another less negative resistance than Rm, the current
+    steps by STEP_FACTOR towards the balance.  Then each guess lies inside the tightest such
+    bracket, by the Illinois form of regula falsi, so a reading that the unsettled bias has
+    made uneven cannot throw the search out of the interval where the balance lies.
     """
-    points = []
-    below, above = None, None        # (current, excess) with excess < 0 and > 0
+    above, below = None, None        # [current, excess] with excess > 0 and < 0
+    side = 0                         # which end the last guess replaced, for Illinois
     current = start
     for count in range(MAX_TRIALS):
         reading = bench.trial(current, name="trial%d" % count, step=SEARCH_STEP_S)
@@ -204,29 +226,24 @@ def search(bench, start):
               % (count, current * 1e9, measured * 1e9, resistance / 1e3,
                  offset * 1e3, vs_drift * 1e3, envelope), flush=True)
         excess = resistance - bench.rm
-        points.append((current, excess))
         if abs(excess) < TOLERANCE * bench.rm:
             return current, count + 1
         # more negative resistance than Rm: the amplitude grows, the balance lies above
-        if excess > 0 and (above is None or current > above[0]):
-            above = (current, excess)
-        if excess < 0 and (below is None or current < below[0]):
-            below = (current, excess)
-        if above and below and above[0] < below[0]:
-            (x0, y0), (x1, y1) = above, below
-            guess = x1 - y1 * (x1 - x0) / (y1 - y0)
-            if not x0 < guess < x1:
-                guess = 0.5 * (x0 + x1)
-            current = guess
+        if excess > 0:
+            if side == 1 and below is not None:
+                below[1] *= 0.5
+            above, side = [current, excess], 1
+        else:
+            if side == -1 and above is not None:
+                above[1] *= 0.5
+            below, side = [current, excess], -1
+        if above is None or below is None:
+            current = current * (STEP_FACTOR if excess > 0 else 1 / STEP_FACTOR)
             continue
-        if len(points) < 2:
-            current = current * (1.25 if excess > 0 else 0.8)
-            continue
-        (x0, y0), (x1, y1) = points[-2], points[-1]
-        if y1 == y0:
-            raise spice.SimulationError("secant stalled")
-        guess = x1 - y1 * (x1 - x0) / (y1 - y0)
-        current = min(max(guess, 0.5 * x1), 2.0 * x1)
+        (x0, y0), (x1, y1) = above, below
+        current = x1 - y1 * (x1 - x0) / (y1 - y0)
+        if not min(x0, x1) < current < max(x0, x1):
+            current = 0.5 * (x0 + x1)
     raise spice.SimulationError("no balance after %d trials" % MAX_TRIALS)
 
 

@@ -17,6 +17,8 @@ LIVE_RAIL_V = 1.0
 # and a 10 uV vntol for the microvolt nodes; then damped trapezoidal rules and Gear with
 # Sparse 1.3 or looser tolerances.  These benches judge rails and bias currents, not the crystal's phase.
 OPTIONS_MARK = "* integration options"
+# what a stalled run prints: KLU can also give up with 'out of memory' where Sparse stalls
+STALLS = ("timestep too small", "out of memory", "simulation(s) aborted")
 OPTION_SETS = (
     ".option method=gear reltol=1e-4 klu vntol=1e-5",
     ".option method=trap xmu=0.2 trtol=1 reltol=1e-4 klu vntol=1e-5",
@@ -61,19 +63,22 @@ def deck(title, battery, pd_drive, stop, step):
     return "\n".join(lines) + "\n"
 
 
-def run_robust(text, folder, name):
+def run_robust(text, folder, name, option_sets=OPTION_SETS):
     """Run a transient deck with each integration setting in turn until one finishes.
 
-    ngspice stalls with 'timestep too small' on xi at some battery ramps and pd edges, where
+    ngspice stalls with 'timestep too small' (or, with KLU, 'out of memory') on xi at some
+    battery ramps and pd edges, where
     the crystal pins sit at microvolts with the core off, and which setting stalls changes from
     corner to corner (doc/failures.rst).  A stall is not a figure: the next setting runs, and
     after the last one the bench fails.  Any other error fails at once.
     """
-    for attempt, options in enumerate(OPTION_SETS):
+    for attempt, options in enumerate(option_sets):
         try:
             return spice.run(text.replace(OPTIONS_MARK, options), folder, name)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(OPTION_SETS) - 1:
+            text_of_error = str(error).lower()
+            stalled = any(word in text_of_error for word in STALLS)
+            if not stalled or attempt == len(option_sets) - 1:
                 raise
             # no '=' in this line: the sign-off reads every 'name = value' line as a figure
             print("%s: setting %d stalled (see %s.log), next setting" % (name, attempt + 1, name),
