@@ -52,8 +52,10 @@ checked here with the shortest bench that shows them.
      - serious
      - The pair runs at 20 ns and 10 ns with the same breakpoints, the two
        changes must agree within 0.1 ppm, and the figure is their
-       extrapolation over at least 100 cycles.
-     - ripple bench prints both changes and their difference
+       extrapolation. The window is 8 cycles from one pumped start, short to
+       keep four runs at 10 and 20 ns within the sign-off's time.
+     - ripple bench prints both changes; row ripple_step_agreement, which
+       misses at tt and ff in the CI run of d456d6e (0.15 and 0.23 ppm)
    * - R5
      - A 0.6 V reference from thick-oxide PMOS runs in weak inversion and
        spreads vreg from 1.03 to 1.4 V.
@@ -90,7 +92,8 @@ checked here with the shortest bench that shows them.
      - The planned bench times were 1.6 to 3 times low.
      - serious
      - The counter stays out of long transients; each bench sets its minutes.
-     - CI prints each bench's time
+     - README records the whole sign-off run's time (119 CPU-minutes in the
+       CI run of d456d6e)
    * - R11
      - The planned start-up bias left no margin on 240 kOhm at ss 0 C.
      - minor
@@ -106,17 +109,20 @@ checked here with the shortest bench that shows them.
        row that has only a maximum.
      - serious
      - dperiod_ppm is the magnitude of the extrapolated change.
-     - tests/test_measure.py, a shift of each sign
+     - tests/test_measure.py, a shift of each sign; the row
+       ripple_step_agreement holds the two steps within 0.1 ppm
    * - S2
      - No bench saw amp_ok on transistors, so a detector that trips at the
        wrong level or with the wrong sense met every row.
      - serious
      - steady prints amp_ok_level and wakeup prints it once the start-up bias
        has settled.
-     - rows amp_ok_settled, amp_ok_settled_mismatch and amp_ok_startup. amp_ok
-       is high in steady at tt, ss and in all ten mismatch samples, and low at
-       the start-up bias at tt and ff; at ss_1v8_0c it is already high at the
-       start-up bias, so amp_ok_startup is on the pending list
+     - rows amp_ok_settled, amp_ok_settled_mismatch and amp_ok_startup. In the
+       CI run of d456d6e amp_ok is high in steady at tt, ss and in all ten
+       mismatch samples, and low at the start-up bias at tt and ff. The rows
+       found two faults: at ss_1v8_0c amp_ok is already high at the start-up
+       bias, and at ff_3v6_70c it stays low in steady oscillation; both rows
+       are on the pending list
    * - S3
      - rst_n from the battery domain could put vbat on the counter's
        thin-oxide gates.
@@ -132,15 +138,15 @@ checked here with the shortest bench that shows them.
      - serious
      - rst_n is held low until the loop has settled after the boost.
      - pd_ctrl's second timer holds rst_n low for C2's charge after the boost
-       ends (wakeup bench: the start-up bias settles within 1.7 to 4.6 ms of
-       release over corners). The wake-up with a partly rung-down crystal, read
+       ends (wakeup bench, CI run of d456d6e: the start-up bias settles within
+       1.7 to 4.6 ms of release over corners). The wake-up with a partly rung-down crystal, read
        at the release of rst_n, is not built yet and is on the pending list
    * - S5
      - On a 1.2 V rail the amplitude loop's mirror has hundreds of millivolts
        across it, so the low-headroom mirror is never exercised.
      - serious
-     - Open. steady reads 557 mV across the mirror at tt_3v3_27c and 437 mV at
-       ss_1v8_0c, so the case holds. A rail that tracks the core's two
+     - Open. steady reads 550 mV across the mirror at tt_3v3_27c and 438 mV at
+       ss_1v8_0c (CI run of d456d6e), so the case holds. A rail that tracks the core's two
        gate-source voltages is a change to the rail plan, which needs its own
        review before design work.
      - row mirror_headroom (steady.mirror_vsd_mv at most 100 mV), on the pending

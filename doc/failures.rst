@@ -43,6 +43,24 @@ Secant search on the measured current
    settles, so measured and pumped currents differ by several percent and the
    search stalled. The search now works on the pumped current.
 
+Search thrown out by uneven readings at ff 70 C
+   At ff 70 C the negative resistance read after 4 ms of settling did not fall
+   steadily with the pumped current (212 kOhm at 220 nA, 157 kOhm at 275 nA,
+   225 kOhm at 351 nA), so the secant search ran to its limit of trials. The
+   search now steps the current by 1.5 until one trial reads above Rm and
+   another below, and then stays inside that bracket by the Illinois form of
+   regula falsi.
+
+KLU gave up with 'out of memory'
+   Retried with KLU, a stalled steady trial at 667 nA stopped with 'doAnalyses:
+   out of memory'. The retries now try a looser vntol before KLU, and treat
+   such an abort as a stall.
+
+A dead operating point costs the ripple pair its budget
+   Where the operating point is dead (ss 1.8 V 0 C) the steady bench waits
+   2.5 ms for the rail before it pumps. At the ripple pair's 10 ns steps that
+   wait took 35 minutes of one run. The ripple bench now gives no figure there.
+
 Wrong pump frequency
    The first frequency estimate for the pump burst used a wrong load formula
    and gave 38.8 kHz. The burst then ran off resonance and the first trial
