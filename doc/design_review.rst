@@ -33,7 +33,8 @@ checked here with the shortest bench that shows them.
        a thick-oxide inverter on a 1.2 V rail, so at ff 70 C clk sticks.
      - serious
      - A nanoamp level restorer between the replica and the final inverter.
-     - out_unit bench at each corner; steady rows clock_duty and clock_swing
+     - steady rows clock_swing (100 % at every corner) and clock_duty, in the
+       CI run of d456d6e
    * - R3
      - A steady-state start that sets only the motional node drags xo through
        Lm and Rm in the operating point, so the measured power belongs to
