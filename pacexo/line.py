@@ -17,7 +17,6 @@ import sys
 from pacexo import livepoint, measure, spice, steady, transient
 
 POINTS = 4
-POWERUP_S = 4e-3
 
 
 def circuit(bench, battery, vgdc):
@@ -38,16 +37,6 @@ def circuit(bench, battery, vgdc):
         "cpad_xo xo 0 {xtal_cpad}",
     ]
     return lines
-
-
-def powerup_deck(bench, vbat, vgdc):
-    battery = "pwl(0 0 %g %g)" % (livepoint.RAMP_S, vbat)
-    step = transient.MAX_STEP_S
-    return "\n".join(["impedance circuit, power-up"] + circuit(bench, battery, vgdc) + [
-        transient.OPTIONS_MARK,
-        ".tran %g %g %g %g uic" % (step, POWERUP_S, POWERUP_S - 4 * step, step),
-        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-        "option numdgt=8", "wrdata powerup.txt all", ".endc", ".end"]) + "\n"
 
 
 def impedance_deck(bench, vbat, vgdc, frequency, nodesets):
@@ -92,14 +81,13 @@ def main(argv):
             vbat = low + (high - low) * index / (POINTS - 1)
             reading = bench.trial(current, name="bias_%d" % index, battery="dc %g" % vbat)
             vgdc = reading.mean("v(xtop.vgdc)")
-            (folder / "powerup.txt").unlink(missing_ok=True)
-            transient.run_robust(powerup_deck(bench, vbat, vgdc), folder, "powerup_%d" % index)
-            nodesets = livepoint.nodesets(folder / "powerup.txt")
+            ramp = "pwl(0 0 %g %g)" % (livepoint.RAMP_S, vbat)
+            nodesets = livepoint.live_nodesets(circuit(bench, ramp, vgdc), folder, "powerup_%d" % index)
             log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency, nodesets), folder,
                             "impedance_%d" % index)
             vreg = spice.log_value(log, "vreg_v")
             ibias = spice.log_value(log, "ibias_na")
-            if vreg < 1.0 or ibias < 10:
+            if vreg < transient.LIVE_RAIL_V or ibias < transient.LIVE_BIAS_NA:
                 raise spice.SimulationError("impedance_%d: the operating point is not live "
                                             "(vreg %.3f V, start-up bias %.3g nA)" % (index, vreg, ibias))
             reactance = spice.log_value(log, "reactance")

@@ -18,7 +18,7 @@ from pacexo import spice, transient
 
 RAMP_S = 10e-6
 POWERUP_S = 4e-3
-MAX_STEP_S = 0.5e-6         # as the transient benches (doc/failures.rst)
+MAX_STEP_S = transient.MAX_STEP_S  # as the transient benches (doc/failures.rst)
 BATTERY = re.compile(r"^(v\S*\s+\S+\s+0\s+)dc\s+\{vdd\}\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -52,8 +52,8 @@ def header():
     return [".include %s" % name for name in names]
 
 
-def powerup(circuit):
-    """The circuit with its battery ramped from zero, and a transient that records every node."""
+def ramp_battery(circuit):
+    """The circuit with its one battery source 'dc {vdd}' ramped from zero."""
     ramped, found = [], 0
     for line in circuit:
         match = BATTERY.match(line)
@@ -63,18 +63,27 @@ def powerup(circuit):
         ramped.append(line)
     if found != 1:
         raise spice.SimulationError("the deck needs exactly one battery source 'dc {vdd}', found %d" % found)
-    return ramped + [
-        transient.OPTIONS_MARK,
-        ".tran %g %g 0 %g uic" % (MAX_STEP_S, POWERUP_S, MAX_STEP_S),
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "wrdata powerup.txt all",
-        ".endc",
+    return ramped
+
+
+def live_nodesets(circuit, folder, name="powerup"):
+    """Node sets from the end of a power-up transient of circuit (its battery already ramped).
+
+    circuit holds the includes and elements, without analysis; a line spice.OPTIONS_MARK in
+    it is dropped, since the power-up takes its own integration settings.
+    """
+    folder = pathlib.Path(folder)
+    step = MAX_STEP_S
+    lines = [name] + [line for line in circuit if line != spice.OPTIONS_MARK] + [
+        spice.OPTIONS_MARK,
+        # only the last points are kept: the node sets need the end of the ramp alone
+        ".tran %g %g %g %g uic" % (step, POWERUP_S, POWERUP_S - 4 * step, step),
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=8", "wrdata powerup.txt all", ".endc", ".end",
     ]
+    (folder / "powerup.txt").unlink(missing_ok=True)
+    spice.run_robust("\n".join(lines) + "\n", folder, name, transient.OPTION_SETS)
+    return nodesets(folder / "powerup.txt")
 
 
 def nodesets(path):
@@ -104,11 +113,9 @@ def main(argv):
     try:
         circuit, control = split(deck_path)
         start = header() + circuit
-        (folder / "powerup.txt").unlink(missing_ok=True)
-        transient.run_robust("\n".join([title + ", power-up"] + header() + powerup(circuit)
-                                        + [".end"]) + "\n", folder, "powerup")
-        log = spice.run("\n".join([title] + start + nodesets(folder / "powerup.txt")
-                                  + control + [".end"]) + "\n", folder, deck_path.stem)
+        sets = live_nodesets(header() + ramp_battery(circuit), folder, "powerup")
+        log = spice.run("\n".join([title] + start + sets + control + [".end"]) + "\n",
+                        folder, deck_path.stem)
     except spice.SimulationError as error:
         print("%s failed: %s" % (deck_path.stem, error), file=sys.stderr)
         return 1

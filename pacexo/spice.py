@@ -3,12 +3,19 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+# A deck holds this line where run_robust puts each integration setting in turn.
+OPTIONS_MARK = "* integration options"
+# What a stalled run prints: KLU can also give up with 'out of memory' where Sparse stalls.
+STALLS = ("timestep too small", "out of memory", "simulation(s) aborted")
 
 
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -82,3 +89,24 @@ def log_value(log, name):
             except (ValueError, IndexError):
                 break
     raise SimulationError("no value for %s in the log" % name)
+
+
+def run_robust(text, folder, name, option_sets):
+    """Run a deck with each integration setting in turn until one finishes.
+
+    ngspice stalls with 'timestep too small' (or, with KLU, 'out of memory') on xi at some
+    battery ramps and pd edges, where the crystal pins sit at microvolts with the core off,
+    and which setting stalls changes from corner to corner (doc/failures.rst).  A stall is
+    not a figure: the next setting runs, and after the last one the bench fails.  Any other
+    error fails at once.
+    """
+    for attempt, options in enumerate(option_sets):
+        try:
+            return run(text.replace(OPTIONS_MARK, options), folder, name)
+        except SimulationError as error:
+            stalled = any(word in str(error).lower() for word in STALLS)
+            if not stalled or attempt == len(option_sets) - 1:
+                raise
+            # no '=' in this line: the sign-off reads every 'name = value' line as a figure
+            print("%s: setting %d stalled (see %s.log), next setting" % (name, attempt + 1, name),
+                  file=sys.stderr, flush=True)

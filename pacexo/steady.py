@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from pacexo import measure, spice
+from pacexo import livepoint, measure, spice, transient
 
 PUMP_CYCLES = 3
 SETTLE_S = 4.0e-3            # bias settling after the pump, in each search trial
@@ -19,8 +19,6 @@ MAX_STEP_S = 100e-9          # step of the measured window; the crystal test rin
 LOAD_CAP_F = 6.1e-12
 MAX_TRIALS = 8
 STEP_FACTOR = 1.5            # step of the current until the balance is bracketed
-LIVE_RAIL_V = 1.0
-OPTIONS_MARK = "* integration options"
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
 # tests/test_crystal.py); a stalled run is repeated with a 10 uV vntol for the microvolt
 # nodes, then with KLU's pivoting (doc/failures.rst).
@@ -71,8 +69,9 @@ class Bench:
         """Whether the deck's own operating point has the rail up."""
         lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}") + self.nodesets
         lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"', ".endc", ".end"]
-        log = spice.run("\n".join(lines).replace(OPTIONS_MARK, OPTION_SETS[0]) + "\n", self.folder, "op")
-        return spice.log_value(log, "vreg_v") >= LIVE_RAIL_V
+        log = spice.run("\n".join(lines).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n",
+                        self.folder, "op")
+        return spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
 
     def find_live_point(self):
         """Make every trial start from the live state, or wait for the rail where it can't.
@@ -85,19 +84,8 @@ class Bench:
         """
         if self.operating_point_live():
             return True
-        from pacexo import livepoint, transient
-        step = transient.MAX_STEP_S
-        lines = ["steady power-up"] + self.circuit(0.0, "pwl(0 0 %g {vdd})" % livepoint.RAMP_S)
-        lines = [line for line in lines if line != OPTIONS_MARK]
-        lines += [
-            transient.OPTIONS_MARK,
-            ".tran %g %g %g %g uic" % (step, livepoint.POWERUP_S, livepoint.POWERUP_S - 4 * step, step),
-            ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=8", "wrdata powerup.txt all", ".endc", ".end",
-        ]
-        (self.folder / "powerup.txt").unlink(missing_ok=True)
-        transient.run_robust("\n".join(lines) + "\n", self.folder, "powerup")
-        self.nodesets = [line for line in livepoint.nodesets(self.folder / "powerup.txt")
+        circuit = self.circuit(0.0, "pwl(0 0 %g {vdd})" % livepoint.RAMP_S)
+        self.nodesets = [line for line in livepoint.live_nodesets(circuit, self.folder)
                          if not line.startswith((".nodeset v(xm", ".nodeset v(gyr"))]
         if self.operating_point_live():
             return True
@@ -108,9 +96,7 @@ class Bench:
 
     def estimate(self):
         """First guess of the settled motional current."""
-        if SETTLED_GUESS_A:
-            return SETTLED_GUESS_A
-        return 2 * math.pi * self.frequency * 0.09 * (LOAD_CAP_F + self.cpad)
+        return SETTLED_GUESS_A
 
     def circuit(self, pump_v, battery):
         """The macro on its crystal, battery and pd source, without analysis."""
@@ -126,7 +112,7 @@ class Bench:
             "rpd pd_drive pd 1k",
             "xtop vbat 0 pd xi xo clk pacexo",
             "cclk clk 0 {cload_clk}",
-            OPTIONS_MARK,
+            spice.OPTIONS_MARK,
         ]
         return lines
 
@@ -157,9 +143,7 @@ class Bench:
     def trial(self, current, cycles=SEARCH_CYCLES, name="trial", **options):
         text, start = self.deck(current, cycles, **options)
         (self.folder / "trial.txt").unlink(missing_ok=True)
-        from pacexo import transient
-        transient.run_robust(text.replace(OPTIONS_MARK, transient.OPTIONS_MARK), self.folder, name,
-                             OPTION_SETS)
+        spice.run_robust(text, self.folder, name, OPTION_SETS)
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
         return Reading(table, start, cycles)

@@ -78,7 +78,7 @@ def main(argv):
     try:
         text = sequence_deck().replace("wrdata record.txt %s" % " ".join(transient.VECTORS), "wrdata record.txt all")
         (folder / "record.txt").unlink(missing_ok=True)
-        transient.run_robust(text, folder, "stress")
+        spice.run_robust(text, folder, "stress", transient.OPTION_SETS)
         table = spice.read_table(folder / "record.txt", [])
     except (spice.SimulationError, measure.MeasureError) as error:
         print("stress failed: %s" % error, file=sys.stderr)

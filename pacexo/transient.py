@@ -12,13 +12,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["spice/regulator.sp", "spice/xo_core.sp", "spice/pacexo.sp"]
 CORE = "@n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]"
 REFERENCE = "@n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]"
+# The rail is up, and the operating point live, above this (and the start-up bias above
+# LIVE_BIAS_NA). The Python benches use these two; the decks rneg, regloop and bufloop hold
+# the same values in ngspice.
 LIVE_RAIL_V = 1.0
-# Integration settings, tried in this order (see run_robust): Gear's damping, KLU's pivoting
-# and a 10 uV vntol for the microvolt nodes; then damped trapezoidal rules and Gear with
-# Sparse 1.3 or looser tolerances.  These benches judge rails and bias currents, not the crystal's phase.
-OPTIONS_MARK = "* integration options"
-# what a stalled run prints: KLU can also give up with 'out of memory' where Sparse stalls
-STALLS = ("timestep too small", "out of memory", "simulation(s) aborted")
+LIVE_BIAS_NA = 10.0
+# Integration settings, tried in this order (see spice.run_robust): Gear's damping, KLU's
+# pivoting and a 10 uV vntol for the microvolt nodes; then damped trapezoidal rules and Gear
+# with Sparse 1.3 or looser tolerances.  These benches judge rails and bias currents, not the
+# crystal's phase.
 OPTION_SETS = (
     ".option method=gear reltol=1e-4 klu vntol=1e-5",
     ".option method=trap xmu=0.2 trtol=1 reltol=1e-4 klu vntol=1e-5",
@@ -47,7 +49,7 @@ def deck(title, battery, pd_drive, stop, step):
         "rpd pd_drive pd 1k",
         "xtop vbat 0 pd xi xo clk pacexo",
         "cclk clk 0 {cload_clk}",
-        OPTIONS_MARK,
+        spice.OPTIONS_MARK,
         ".tran %g %g 0 %g" % (step, stop, step),
         ".control",
         "set num_threads=1",
@@ -63,32 +65,10 @@ def deck(title, battery, pd_drive, stop, step):
     return "\n".join(lines) + "\n"
 
 
-def run_robust(text, folder, name, option_sets=OPTION_SETS):
-    """Run a transient deck with each integration setting in turn until one finishes.
-
-    ngspice stalls with 'timestep too small' (or, with KLU, 'out of memory') on xi at some
-    battery ramps and pd edges, where
-    the crystal pins sit at microvolts with the core off, and which setting stalls changes from
-    corner to corner (doc/failures.rst).  A stall is not a figure: the next setting runs, and
-    after the last one the bench fails.  Any other error fails at once.
-    """
-    for attempt, options in enumerate(option_sets):
-        try:
-            return spice.run(text.replace(OPTIONS_MARK, options), folder, name)
-        except spice.SimulationError as error:
-            text_of_error = str(error).lower()
-            stalled = any(word in text_of_error for word in STALLS)
-            if not stalled or attempt == len(option_sets) - 1:
-                raise
-            # no '=' in this line: the sign-off reads every 'name = value' line as a figure
-            print("%s: setting %d stalled (see %s.log), next setting" % (name, attempt + 1, name),
-                  file=sys.stderr, flush=True)
-
-
 def record(text, name):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/" + name))
     (folder / "record.txt").unlink(missing_ok=True)
-    run_robust(text, folder, name)
+    spice.run_robust(text, folder, name, OPTION_SETS)
     table = spice.read_table(folder / "record.txt", [])
     renamed = {}
     for key, value in table.items():
