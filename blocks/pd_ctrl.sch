@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l0 lab=vclamp}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vclamp}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vbat}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vbat}
-T {eighths of vbat, pA} 60 -60 0 0 0.2 0.2 {}
+T {ladder top in power-down; one VSG below vbat while running} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MD2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l4 lab=tap6}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=tap6}
@@ -17,28 +17,28 @@ C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vclamp}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vclamp}
 T {same as above} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MD3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l8 lab=vcn}
-C {lab_pin.sym} 780 0 0 0 {name=l9 lab=vcn}
+C {lab_pin.sym} 820 30 0 1 {name=l8 lab=tap5}
+C {lab_pin.sym} 780 0 0 0 {name=l9 lab=tap5}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=tap6}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=tap6}
 T {same as above} 860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l12 lab=tap4}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=tap4}
-C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vcn}
-C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=vcn}
+C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=tap5}
+C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=tap5}
 T {same as above} 1260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MD5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=vcp}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=vcp}
+C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=tap3}
+C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=tap3}
 C {lab_pin.sym} 1620 -30 0 1 {name=l18 lab=tap4}
 C {lab_pin.sym} 1620 0 0 1 {name=l19 lab=tap4}
 T {same as above} 1660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MD6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l20 lab=tap2}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=tap2}
-C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=vcp}
-C {lab_pin.sym} 2020 0 0 1 {name=l23 lab=vcp}
+C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=tap3}
+C {lab_pin.sym} 2020 0 0 1 {name=l23 lab=tap3}
 T {same as above} 2060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MD7 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l24 lab=vlow}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 400 330 0 0 {name=l35 lab=tap6}
 T {same as above} 460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CD3 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l36 lab=tap6}
-C {lab_pin.sym} 800 330 0 0 {name=l37 lab=vcn}
+C {lab_pin.sym} 800 330 0 0 {name=l37 lab=tap5}
 T {same as above} 860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CD4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l38 lab=vcn}
+C {lab_pin.sym} 1200 270 0 0 {name=l38 lab=tap5}
 C {lab_pin.sym} 1200 330 0 0 {name=l39 lab=tap4}
 T {same as above} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=CD5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l40 lab=tap4}
-C {lab_pin.sym} 1600 330 0 0 {name=l41 lab=vcp}
+C {lab_pin.sym} 1600 330 0 0 {name=l41 lab=tap3}
 T {same as above} 1660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CD6 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 270 0 0 {name=l42 lab=vcp}
+C {lab_pin.sym} 2000 270 0 0 {name=l42 lab=tap3}
 C {lab_pin.sym} 2000 330 0 0 {name=l43 lab=tap2}
 T {same as above} 2060 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CD7 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -233,7 +233,6 @@ C {opin.sym} -600 280 0 0 {name=p7 lab=pdb_n}
 C {opin.sym} -600 320 0 0 {name=p8 lab=vclamp}
 C {opin.sym} -600 360 0 0 {name=p9 lab=vlow}
 C {opin.sym} -600 400 0 0 {name=p10 lab=vcp}
-C {opin.sym} -600 440 0 0 {name=p11 lab=vcn}
 C {opin.sym} -600 480 0 0 {name=p12 lab=boost}
 C {opin.sym} -600 520 0 0 {name=p13 lab=rst_n}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CL1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
@@ -252,3 +251,19 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CL6 model=cap_cmim w=3.6e-6 l=3.6
 C {lab_pin.sym} 2000 2070 0 0 {name=l922 lab=pdb_n}
 C {lab_pin.sym} 2000 2130 0 0 {name=l923 lab=vss}
 T {same as above} 2060 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MDP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l930 lab=vcp}
+C {lab_pin.sym} -20 2400 0 0 {name=l931 lab=vcp}
+C {lab_pin.sym} 20 2370 0 1 {name=l932 lab=vclamp}
+C {lab_pin.sym} 20 2400 0 1 {name=l933 lab=vclamp}
+T {vcp two VSG below vbat, so the PMOS mirrors keep about 0.5 V at any battery} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MCS l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l934 lab=vcp}
+C {lab_pin.sym} 380 2400 0 0 {name=l935 lab=vbn}
+C {lab_pin.sym} 420 2430 0 1 {name=l936 lab=vss}
+C {lab_pin.sym} 420 2400 0 1 {name=l937 lab=vss}
+T {0.6 nA quarter of the reference cell, defines vclamp and vcp while running} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CVP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l958 lab=vbat}
+C {lab_pin.sym} 1200 2430 0 0 {name=l959 lab=vcp}
+T {vcp follows vbat on a ramp and on ripple, as the PMOS sources do} 1260 2340 0 0 0.2 0.2 {}

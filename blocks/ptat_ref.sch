@@ -281,7 +281,7 @@ C {iopin.sym} -600 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=pd_n}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=pdb_n}
 C {ipin.sym} -600 160 0 0 {name=p4 lab=vclamp}
-C {ipin.sym} -600 200 0 0 {name=p5 lab=vcp}
+C {iopin.sym} -600 200 0 0 {name=p5 lab=vcp}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=vcn}
 C {ipin.sym} -600 280 0 0 {name=p7 lab=boost}
 C {opin.sym} -600 320 0 0 {name=p8 lab=vbn}
@@ -293,3 +293,33 @@ C {opin.sym} -600 520 0 0 {name=p13 lab=ib_ampok}
 C {opin.sym} -600 560 0 0 {name=p14 lab=ib_buf}
 C {opin.sym} -600 600 0 0 {name=p15 lab=ib_bufboost}
 C {opin.sym} -600 640 0 0 {name=p16 lab=ib_out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MSV1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l900 lab=vcp}
+C {lab_pin.sym} -20 2400 0 0 {name=l901 lab=su}
+C {lab_pin.sym} 20 2430 0 1 {name=l902 lab=sv1}
+C {lab_pin.sym} 20 2400 0 1 {name=l903 lab=vss}
+T {start-up pull on vcp, so the cascodes conduct before vcp has its bias; 40 um in four, limits it to about 1 uA at 3.6 V} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSV2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l904 lab=sv1}
+C {lab_pin.sym} 380 2400 0 0 {name=l905 lab=su}
+C {lab_pin.sym} 420 2430 0 1 {name=l906 lab=sv2}
+C {lab_pin.sym} 420 2400 0 1 {name=l907 lab=vss}
+T {same as above} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MSV3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l908 lab=sv2}
+C {lab_pin.sym} 780 2400 0 0 {name=l909 lab=su}
+C {lab_pin.sym} 820 2430 0 1 {name=l910 lab=sv3}
+C {lab_pin.sym} 820 2400 0 1 {name=l911 lab=vss}
+T {same as above} 860 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MSV4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l912 lab=sv3}
+C {lab_pin.sym} 1180 2400 0 0 {name=l913 lab=su}
+C {lab_pin.sym} 1220 2430 0 1 {name=l914 lab=s3}
+C {lab_pin.sym} 1220 2400 0 1 {name=l915 lab=vss}
+T {same as above} 1260 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MSW l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l920 lab=s3}
+C {lab_pin.sym} 1580 2400 0 0 {name=l921 lab=pdb_n}
+C {lab_pin.sym} 1620 2430 0 1 {name=l922 lab=vss}
+C {lab_pin.sym} 1620 2400 0 1 {name=l923 lab=vss}
+T {no start-up in power-down} 1660 2340 0 0 0.2 0.2 {}

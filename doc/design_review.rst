@@ -6,7 +6,8 @@ specification and the plan. Each finding below has a failing case that they
 worked through by hand, the fix that the design carries, and the bench or test
 that covers it. Rows R1 to R12 come from the first review of the plan. Rows S1
 to S5 come from a second reading of the plan, done without simulation, and were
-checked here with the shortest bench that shows them.
+checked here with the shortest bench that shows them. Rows from R13 on come from
+the review of the first whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +153,16 @@ checked here with the shortest bench that shows them.
        review before design work.
      - row mirror_headroom (steady.mirror_vsd_mv at most 100 mV), on the pending
        list
+   * - R13
+     - At ss 1.8 V 0 C the small-signal benches read vreg near 0.05 V and gave
+       no figure: Newton's method failed and ngspice's fallback left the pass
+       gate high. The start-up also kicks only on a pd edge or a fast battery
+       rise, while the reference's zero-current state is a DC solution.
+     - serious
+     - Partly fixed. The femtoamp ladder taps that defeated Newton no longer
+       bias anything while running: vclamp and vcp come from a 0.6 nA chain
+       on the reference (doc/failures.rst). The ladder's own taps still need
+       10 TOhm to ground in the decks that take an operating point. A start-up
+       that conducts in DC, and the brown-out bench, are not built yet.
+     - rneg, regloop and bufloop as plain decks from their own operating point
+       at every corner; the brown-out bench is not built yet

@@ -24,6 +24,16 @@ Motional inductance stalled the simulator
    ring-down time and frequency. Each crystal pin also has the board's 1 TOhm to
    ground, without which the xi-xo island floats while the core is off.
 
+A 10 TOhm shunt damped the crystal
+   Once the benches that start from an operating point carried 10 TOhm from
+   every node to ground (see "Operating point falls into the dead state"), the
+   crystal alone rang down far faster than 2 Lm/Rm. The node between the
+   gyrator and Cm swings by about 160 V at the settled current, and 10 TOhm
+   there dissipates more than Rm. The fixture now writes the motional branch
+   as its two state equations, with the current and the charge of Cm on nodes
+   that stay below a volt, and tests/test_crystal.py rings it down with the
+   shunt in place.
+
 Trapezoidal rule at pd edges
    Even with the gyrator, the wake-up and power-on transients stopped at xi
    when pd fell or the battery ramped, with 2 us steps and sometimes with
@@ -59,7 +69,9 @@ KLU gave up with 'out of memory'
 A dead operating point costs the ripple pair its budget
    Where the operating point is dead (ss 1.8 V 0 C) the steady bench waits
    2.5 ms for the rail before it pumps. At the ripple pair's 10 ns steps that
-   wait took 35 minutes of one run. The ripple bench now gives no figure there.
+   wait took 35 minutes of one run, so the ripple bench gave no figure there.
+   Once the operating point converged (see "Operating point falls into the
+   dead state") the wait was removed and the pair runs at every corner.
 
 Wrong pump frequency
    The first frequency estimate for the pump burst used a wrong load formula
@@ -77,15 +89,43 @@ Regulator and power-down control
 --------------------------------
 
 Operating point falls into the dead state
-   At 1.8 V and 0 C ngspice's operating-point search failed and fell back to a
-   ramped 'transient op', which leaves the self-biased reference off: the
-   regloop and rneg benches read 0.06 V on vreg. Node sets from a good state did
-   not help. Both benches now run through pacexo/livepoint.py, which ramps the
-   battery in a transient as the chip does, takes every node voltage at its end
-   as a node set, and then runs the deck unchanged; the deck still checks that
-   its point is live (vreg above 1 V, start-up bias above 10 nA) before it
-   prints. regloop runs one copy of the regulator at two loads, since two copies
-   in one matrix defeated the search.
+   At 1.8 V and 0 C ngspice's operating-point search failed (gmin and source
+   stepping both) and fell back to a ramped 'transient op', which stopped with
+   the pass gate still high, so the regloop and rneg benches read 0.05 V on
+   vreg. Node sets from the end of a live power-up transient did not help.
+   The cause was the eight-diode ladder in pd_ctrl, which carries femtoamps at
+   that corner. Newton's method cannot solve nodes that weak: with every tap
+   held by an ideal source the operating point went straight to the live
+   state, while holding only the three used taps (vclamp, vcp, vlow) still
+   failed on the unused ones between them. In silicon leakage sets those taps,
+   so vcp, which biases every PMOS cascode, was undefined at 1.8 V. vclamp and
+   vcp are now set while running by a chain of two thick-oxide diodes (MD1,
+   MDP) on a 0.6 nA sink from the reference (MCS), so vclamp sits one and vcp
+   two source-gate voltages below vbat. The ladder only holds vclamp and vlow
+   in power-down. Its femtoamp taps remain, so the benches that take an
+   operating point add 10 TOhm from every node to ground (option rshunt),
+   which is far below the running currents. rneg, regloop and bufloop are now
+   plain decks, and the steady, line and ripple benches start from their own
+   operating point after checking that the rail and the start-up bias are up.
+   A ladder cut off by bias_ok once the reference runs, which would have
+   needed no shunt, defeated Newton's method at every corner and was dropped.
+
+vcp high at wake-up
+   With no current in its sink, vcp sits at vclamp, so at wake-up every PMOS
+   cascode was off. The reference started late through leakage, bias_ok
+   released the pass gate while reg_amp had no current, and vreg rose to
+   3.12 V at ff 70 C and 1.80 V at tt (wakeup bench). Holding vcp on the
+   ladder's 3/8 tap in power-down put MDP across half the ladder and raised
+   the power-down current to 16 nA at tt and 62 nA at ff. The start-up branch
+   now also pulls vcp down through MDP (MSV1 to MSV4, about 1 uA at 3.6 V),
+   so the cascodes conduct while the reference starts, and it is cut with the
+   rest of the start-up once vbn is up.
+
+Stall at xi with vcp floating
+   Without the ladder, vcp had only MDP at zero current in power-down, and
+   the power-down bench at ss 1.8 V stopped with 'timestep too small' at xi
+   during the battery ramp. A 0.2 pF MIM capacitor from vbat to vcp makes vcp
+   follow vbat on a ramp, as the PMOS sources do, and the ramp passes.
 
 Latches in the power-down timer stalled the simulator
    The boost and reset timers each ended in a latch (an inverter and a weak
@@ -111,15 +151,6 @@ Start-up kick drawn from a ladder tap
    each wake-up pulled the tap down by charge sharing, and at 1.8 V the kick
    was too weak to start the reference. The capacitor now hangs from vbat and
    su is precharged from vclamp.
-
-Dead operating point at 1.8 V, 0 C: still open
-   At ss 1.8 V 0 C the regulator has a DC state with vreg near 0.05 V while the
-   reference runs, and the operating-point search lands in it even from node
-   sets taken at the end of a live power-up transient (regloop, rneg and
-   bufloop at ss). In transients the rail comes up within 1.6 ms (wakeup
-   bench), so the steady bench waits for it before pumping the crystal when its
-   operating point is dead. The small-signal rows at ss stay without a figure
-   until the regulator's second DC state is removed.
 
 Floating stack nodes in the stress bench: still open
    Nodes between series devices that are both off (the start-up stack in

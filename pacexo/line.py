@@ -4,9 +4,8 @@ At each of four battery levels a trial settles the amplitude loop, and the mean 
 its window is the settled bias.  With vgdc held there, the crystal's motional branch is
 replaced by a test source between xi and xo and the impedance Z that it sees at 32.768 kHz
 gives the oscillation frequency through the pulling equation
-w Lm - 1/(w Cm) = -Im(Z).  The operating point of that deck is found as the chip finds it
-(see pacexo/livepoint.py): the battery is ramped in a transient, and the node voltages at its
-end guide the operating point.  The deck checks that the rail and the start-up bias are live.
+w Lm - 1/(w Cm) = -Im(Z).  The deck checks that its operating point has the rail and the
+start-up bias up.
 """
 
 import math
@@ -14,7 +13,7 @@ import os
 import pathlib
 import sys
 
-from pacexo import livepoint, measure, spice, steady, transient
+from pacexo import measure, spice, steady, transient
 
 POINTS = 4
 
@@ -35,13 +34,13 @@ def circuit(bench, battery, vgdc):
         "cshunt xi xo {xtal_c0}",
         "cpad_xi xi 0 {xtal_cpad}",
         "cpad_xo xo 0 {xtal_cpad}",
+        spice.SHUNT,
     ]
     return lines
 
 
-def impedance_deck(bench, vbat, vgdc, frequency, nodesets):
-    return "\n".join(["impedance at the settled bias"] + circuit(bench, "dc %g" % vbat, vgdc)
-                     + nodesets + [
+def impedance_deck(bench, vbat, vgdc, frequency):
+    return "\n".join(["impedance at the settled bias"] + circuit(bench, "dc %g" % vbat, vgdc) + [
         ".control",
         "set num_threads=1",
         "op",
@@ -81,9 +80,7 @@ def main(argv):
             vbat = low + (high - low) * index / (POINTS - 1)
             reading = bench.trial(current, name="bias_%d" % index, battery="dc %g" % vbat)
             vgdc = reading.mean("v(xtop.vgdc)")
-            ramp = "pwl(0 0 %g %g)" % (livepoint.RAMP_S, vbat)
-            nodesets = livepoint.live_nodesets(circuit(bench, ramp, vgdc), folder, "powerup_%d" % index)
-            log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency, nodesets), folder,
+            log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency), folder,
                             "impedance_%d" % index)
             vreg = spice.log_value(log, "vreg_v")
             ibias = spice.log_value(log, "ibias_na")

@@ -33,6 +33,11 @@ def period(bench, ripple, step, name):
     return measure.period(reading.edges, WINDOW_CYCLES)
 
 
+def change_ppm(quiet, rippled):
+    """Change of period from the quiet to the rippled run, in ppm of the quiet period."""
+    return (rippled - quiet) / quiet * 1e6
+
+
 def extrapolate(coarse, fine):
     """Richardson step of a second-order method from steps h and h/2."""
     return (4 * fine - coarse) / 3
@@ -49,15 +54,13 @@ def main(argv):
     bench.folder.mkdir(parents=True, exist_ok=True)
     ripple = float(os.environ["SIGNOFF_RIPPLE_VPP"])
     try:
-        if not bench.find_live_point():
-            # the pair would spend its 10 ns steps waiting for the rail to come up
-            raise spice.SimulationError("the operating point is dead; no ripple pair is run")
+        bench.check_live()
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)
             quiet = period(bench, 0.0, step, "quiet_" + tag)
             rippled = period(bench, ripple, step, "ripple_" + tag)
-            changes.append((rippled - quiet) / quiet * 1e6)
+            changes.append(change_ppm(quiet, rippled))
             print("step %g ns: quiet period %.9g s, period change %.4f ppm"
                   % (step * 1e9, quiet, changes[-1]), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:

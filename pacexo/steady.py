@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from pacexo import livepoint, measure, spice, transient
+from pacexo import measure, spice, transient
 
 PUMP_CYCLES = 3
 SETTLE_S = 4.0e-3            # bias settling after the pump, in each search trial
@@ -27,7 +27,6 @@ OPTION_SETS = (
     ".option method=trap reltol=1e-4 vntol=1e-5",
     ".option method=trap reltol=1e-4 klu vntol=1e-5",
 )
-DEAD_OP_PUMP_DELAY_S = 2.5e-3  # the rail settles within 1.6 ms of power-up at ss (wakeup bench)
 TOLERANCE = 0.05
 # First guess of the settled motional current: the balance that steady found at tt_3v3_27c
 # (fourth trial: 217 nA pumped, 83.5 kOhm against the crystal's 80 kOhm)
@@ -62,37 +61,23 @@ class Bench:
         series = 1.0 / (2 * math.pi * math.sqrt(self.lm * self.cm))
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
         self.fixture = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crystal.inc"
-        self.nodesets = []
-        self.pump_delay = 0.0
 
-    def operating_point_live(self):
-        """Whether the deck's own operating point has the rail up."""
-        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}") + self.nodesets
-        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"', ".endc", ".end"]
+    def check_live(self):
+        """Fail unless the deck's own operating point has the rail and the start-up bias up.
+
+        Every trial starts from this operating point, and a dead one would leave the pump
+        burst on a core without bias.
+        """
+        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}")
+        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"',
+                  "let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"', ".endc", ".end"]
         log = spice.run("\n".join(lines).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n",
                         self.folder, "op")
-        return spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
-
-    def find_live_point(self):
-        """Make every trial start from the live state, or wait for the rail where it can't.
-
-        At 1.8 V, 0 C the operating-point search can fall into the dead state of the
-        self-biased reference (doc/failures.rst).  Node sets from a battery ramp, which starts
-        it as the chip does, are tried first.  Where even so the operating point is dead, the
-        transient brings the rail up itself and the pump waits until it is up, or the burst
-        would be lost on a dead core.  Returns whether the operating point is live.
-        """
-        if self.operating_point_live():
-            return True
-        circuit = self.circuit(0.0, "pwl(0 0 %g {vdd})" % livepoint.RAMP_S)
-        self.nodesets = [line for line in livepoint.live_nodesets(circuit, self.folder)
-                         if not line.startswith((".nodeset v(xm", ".nodeset v(gyr"))]
-        if self.operating_point_live():
-            return True
-        self.pump_delay = DEAD_OP_PUMP_DELAY_S
-        print("the operating point is dead: the pump waits %g ms" % (self.pump_delay * 1e3),
-              file=sys.stderr, flush=True)
-        return False
+        vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
+        if vreg < transient.LIVE_RAIL_V or ibias < transient.LIVE_BIAS_NA:
+            raise spice.SimulationError("the operating point is not live (vreg %.3f V, start-up bias "
+                                        "%.3g nA)" % (vreg, ibias))
+        print("operating point: vreg %.3f V, start-up bias %.1f nA" % (vreg, ibias), flush=True)
 
     def estimate(self):
         """First guess of the settled motional current."""
@@ -103,8 +88,8 @@ class Bench:
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
         lines += [".include %s" % level for level in self.levels]
         lines += [
-            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d pump_delay=%g"
-            % (pump_v, self.frequency, PUMP_CYCLES, self.pump_delay),
+            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d pump_delay=0"
+            % (pump_v, self.frequency, PUMP_CYCLES),
             ".include %s" % self.fixture,
             "vbat_source supply 0 %s" % battery,
             "rbat supply vbat 10",
@@ -112,6 +97,7 @@ class Bench:
             "rpd pd_drive pd 1k",
             "xtop vbat 0 pd xi xo clk pacexo",
             "cclk clk 0 {cload_clk}",
+            spice.SHUNT,
             spice.OPTIONS_MARK,
         ]
         return lines
@@ -121,9 +107,9 @@ class Bench:
 
     def deck(self, current, cycles, battery="dc {vdd}", step=SEARCH_STEP_S, settle=SETTLE_S):
         """Pump the motional branch to current, let the bias settle, then record."""
-        pump_time = self.pump_delay + PUMP_CYCLES / self.frequency
+        pump_time = PUMP_CYCLES / self.frequency
         stop = pump_time + settle + cycles / self.frequency
-        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery) + self.nodesets
+        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery)
         lines += [
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
@@ -265,7 +251,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", "build/steady")
     bench = Bench(levels, folder)
     try:
-        bench.find_live_point()
+        bench.check_live()
         current, trials = search(bench, bench.estimate())
         result = figures(bench, current, trials)
     except (spice.SimulationError, measure.MeasureError) as error:

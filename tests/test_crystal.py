@@ -22,6 +22,7 @@ def test_ring_down(tmp_path):
         "cload_xo xo 0 6p",
         "rleak_xi xi 0 1e13",
         "rleak_xo xo 0 1e13",
+        spice.SHUNT,
         ".option method=trap reltol=1e-4",
         ".tran %g 6m 0 %g" % (steady.MAX_STEP_S, steady.MAX_STEP_S),
         ".control",

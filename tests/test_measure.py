@@ -24,6 +24,14 @@ def test_period_of_sine_crossings():
     assert 1 / measure.period(edges, 100) == pytest.approx(32768.0, rel=1e-6)
 
 
+def test_period_change_of_unequal_trains_in_both_orders():
+    base = 1.5e-6 + np.arange(120) * 30.5e-6
+    longer = 1.5e-6 + np.arange(120) * 30.5e-6 * (1 + 2e-6)
+    short, long = measure.period(base, 100), measure.period(longer, 100)
+    assert ripple.change_ppm(short, long) == pytest.approx(2.0, rel=1e-4)
+    assert ripple.change_ppm(long, short) == pytest.approx(-2.0, rel=1e-4)
+
+
 def test_truncated_train_fails():
     edges = np.arange(50) * 30.5e-6
     with pytest.raises(measure.MeasureError):

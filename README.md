@@ -95,7 +95,7 @@ Run the tests and the whole sign-off as CI does:
 | blocks/ | xschem leaf cells, one block a file |
 | spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo |
 | benches/ | ngspice decks and the crystal fixture |
-| pacexo/ | measurement code and command benches (settled-state search, ripple, line, wake-up, stress, live operating point) |
+| pacexo/ | measurement code and command benches (settled-state search, ripple, line, wake-up, power-on, stress) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code; tests/faults holds planted faults |
 | doc/ | design review and design failures |
