@@ -35,7 +35,7 @@ the review of the first whole circuit.
      - serious
      - A nanoamp level restorer between the replica and the final inverter.
      - steady rows clock_swing (100 % at every corner) and clock_duty, in the
-       CI run of d456d6e
+       CI run of 4d4042e
    * - R3
      - A steady-state start that sets only the motional node drags xo through
        Lm and Rm in the operating point, so the measured power belongs to
@@ -57,7 +57,7 @@ the review of the first whole circuit.
        extrapolation. The window is 8 cycles from one pumped start, short to
        keep four runs at 10 and 20 ns within the sign-off's time.
      - ripple bench prints both changes; row ripple_step_agreement, which
-       misses at tt and ff in the CI run of d456d6e (0.15 and 0.23 ppm)
+       misses at every corner in the CI run of 4d4042e (0.18, 0.10 and 0.24 ppm)
    * - R5
      - A 0.6 V reference from thick-oxide PMOS runs in weak inversion and
        spreads vreg from 1.03 to 1.4 V.
@@ -94,8 +94,8 @@ the review of the first whole circuit.
      - The planned bench times were 1.6 to 3 times low.
      - serious
      - The counter stays out of long transients; each bench sets its minutes.
-     - README records the whole sign-off run's time (119 CPU-minutes in the
-       CI run of d456d6e)
+     - README records the whole sign-off run's time (134 CPU-minutes in the
+       CI run of 4d4042e)
    * - R11
      - The planned start-up bias left no margin on 240 kOhm at ss 0 C.
      - minor
@@ -120,7 +120,7 @@ the review of the first whole circuit.
      - steady prints amp_ok_level and wakeup prints it once the start-up bias
        has settled.
      - rows amp_ok_settled, amp_ok_settled_mismatch and amp_ok_startup. In the
-       CI run of d456d6e amp_ok is high in steady at tt, ss and in all ten
+       CI run of 4d4042e amp_ok is high in steady at tt, ss and in all ten
        mismatch samples, and low at the start-up bias at tt and ff. The rows
        found two faults: at ss_1v8_0c amp_ok is already high at the start-up
        bias, and at ff_3v6_70c it stays low in steady oscillation; both rows
@@ -140,15 +140,15 @@ the review of the first whole circuit.
      - serious
      - rst_n is held low until the loop has settled after the boost.
      - pd_ctrl's second timer holds rst_n low for C2's charge after the boost
-       ends (wakeup bench, CI run of d456d6e: the start-up bias settles within
-       1.7 to 4.6 ms of release over corners). The wake-up with a partly rung-down crystal, read
+       ends (wakeup bench, CI run of 4d4042e: the start-up bias settles within
+       1.7 to 4.5 ms of release over corners). The wake-up with a partly rung-down crystal, read
        at the release of rst_n, is not built yet and is on the pending list
    * - S5
      - On a 1.2 V rail the amplitude loop's mirror has hundreds of millivolts
        across it, so the low-headroom mirror is never exercised.
      - serious
-     - Open. steady reads 550 mV across the mirror at tt_3v3_27c and 438 mV at
-       ss_1v8_0c (CI run of d456d6e), so the case holds. A rail that tracks the core's two
+     - Open. steady reads 550 mV across the mirror at tt_3v3_27c and 432 mV at
+       ss_1v8_0c (CI run of 4d4042e), so the case holds. A rail that tracks the core's two
        gate-source voltages is a change to the rail plan, which needs its own
        review before design work.
      - row mirror_headroom (steady.mirror_vsd_mv at most 100 mV), on the pending
@@ -165,4 +165,5 @@ the review of the first whole circuit.
        10 TOhm to ground in the decks that take an operating point. A start-up
        that conducts in DC, and the brown-out bench, are not built yet.
      - rneg, regloop and bufloop as plain decks from their own operating point
-       at every corner; the brown-out bench is not built yet
+       at every corner (CI run of 4d4042e at ss_1v8_0c: 307 kOhm, 73.9 deg,
+       90.0 deg); the brown-out bench is not built yet

@@ -114,9 +114,10 @@ vcp high at wake-up
    With no current in its sink, vcp sits at vclamp, so at wake-up every PMOS
    cascode was off. The reference started late through leakage, bias_ok
    released the pass gate while reg_amp had no current, and vreg rose to
-   3.12 V at ff 70 C and 1.80 V at tt (wakeup bench). Holding vcp on the
-   ladder's 3/8 tap in power-down put MDP across half the ladder and raised
-   the power-down current to 16 nA at tt and 62 nA at ff. The start-up branch
+   3.12 V at ff 70 C and 1.80 V at tt (wakeup bench on that intermediate
+   netlist). Holding vcp on the ladder's 3/8 tap in power-down put MDP across
+   half the ladder and raised the power-down current to 16 nA at tt and 62 nA
+   at ff (powerdown bench on that netlist). The start-up branch
    now also pulls vcp down through MDP (MSV1 to MSV4, about 1 uA at 3.6 V),
    so the cascodes conduct while the reference starts, and it is cut with the
    rest of the start-up once vbn is up.

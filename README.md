@@ -18,57 +18,65 @@ core draws only the current that the crystal needs.
                                   └─► out_stage ◄─ xi ─► replica ─► restorer ─► clk
 ```
 
-This is a first cut: every analog block is on transistors and the whole macro
-oscillates at the typical corner. The slow and fast corners, the layout, the
-Python model, the clock_ok counter with its flow, and the datasheet are not
-done yet; `signoff/pending` lists every row and part that is not met or not
-built, with its figure and reason.
+This is a first cut: every analog block is on transistors, and every
+transistor row of the specification runs its bench and prints a figure at the
+typical, slow and fast corners. The fast corner still misses the amplitude
+rows, and the layout, the Python model, the clock_ok counter with its flow,
+and the datasheet are not done yet. `signoff/pending` lists every row and part
+that is not met or not built, with its figure and reason.
 
 ## Results
 
-Figures from the CI run of commit d456d6e (`.ci/run` on a clean clone, every
-bench at every corner, schematic netlists, no layout). Each names its bench
-and corner; "none" is a run that gave no figure. Rows on `signoff/pending`
-are marked open.
+Figures from the CI run of commit 4d4042e (`.ci/run` on a clean clone with an
+empty HOME, every bench at every corner, schematic netlists, no layout). Each
+names its bench and corner. Rows on `signoff/pending` are marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
-| supply_current | at most 80 nA at tt | 43.9 nA | (37.1 nA) | (307 nA) | steady | met |
+| supply_current | at most 80 nA at tt | 44.5 nA | (33.8 nA) | (307 nA) | steady | met |
 | clock_typical | 32775 to 32841 Hz at tt | 32785.1 Hz | | | steady | met |
-| clock | 32775 to 32841 Hz | 32785.1 Hz | 32784.1 Hz | 32807.1 Hz | steady | met |
-| gate_swing | 100 to 300 mV | 239 mV | 224 mV | 450 mV | steady | open |
-| clock_duty | 40 to 60 % | 52.5 % | 42.6 % | 21.8 % | steady | open |
+| clock | 32775 to 32841 Hz | 32785.1 Hz | 32785.6 Hz | 32807.2 Hz | steady | met |
+| gate_swing | 100 to 300 mV | 240 mV | 195 mV | 450 mV | steady | open |
+| clock_duty | 40 to 60 % | 52.6 % | 42.0 % | 21.8 % | steady | open |
 | clock_swing | at least 95 % | 100.1 % | 100.1 % | 100.0 % | steady | met |
-| gate_swing_mismatch | 100 to 300 mV, 10 samples | 213 to 249 mV | | | steady | met |
-| clock_duty_mismatch | 40 to 60 %, 10 samples | 48.7 to 55.3 % | | | steady | met |
+| gate_swing_mismatch | 100 to 300 mV, 10 samples | 229 to 260 mV | | | steady | met |
+| clock_duty_mismatch | 40 to 60 %, 10 samples | 51.2 to 55.4 % | | | steady | met |
 | clock_swing_mismatch | at least 95 %, 10 samples | 100.1 % | | | steady | met |
-| powerdown_current | at most 10 nA at 70 C | 0.42 nA | 0.025 nA | 2.49 nA | powerdown | met |
-| negative_resistance | at least 240 kOhm | 419 kOhm | none | 581 kOhm | rneg | open |
-| period_ripple | at most 1 ppm | 0.74 ppm | none | 1.10 ppm | ripple | open |
-| frequency_line | at most 3 ppm | 24 ppm | none | 0.38 ppm | line | open |
-| wakeup_rail | at most 5 ms | 1.03 ms | 1.54 ms | 0.43 ms | wakeup | met |
-| wakeup_bias | at most 5 ms | 2.75 ms | 4.53 ms | 1.68 ms | wakeup | met |
-| wakeup_start | at least 10 nA | 43.1 nA | 29.1 nA | 78.9 nA | wakeup | met |
-| wakeup_reference | at least 1 nA | 2.39 nA | 1.58 nA | 4.02 nA | wakeup | met |
-| poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 77.9 nA | poweron | met |
-| poweron_reference | at least 1 nA | 2.34 nA | 1.57 nA | 3.96 nA | poweron | met |
-| regulator_stability | at least 45 deg | 67.4 deg | none | 61.0 deg | regloop | open |
-| buffer_stability | at least 60 deg | 89.9 deg | none | 90.1 deg | bufloop | open |
+| powerdown_current | at most 10 nA at 70 C | 0.37 nA | 0.015 nA | 2.40 nA | powerdown | met |
+| negative_resistance | at least 240 kOhm | 419 kOhm | 307 kOhm | 581 kOhm | rneg | met |
+| period_ripple | at most 1 ppm | 0.61 ppm | 0.04 ppm | 1.34 ppm | ripple | open |
+| frequency_line | at most 3 ppm | 0.07 ppm | 0.01 ppm | 0.27 ppm | line | met |
+| wakeup_rail | at most 5 ms | 1.06 ms | 1.57 ms | 0.45 ms | wakeup | met |
+| wakeup_bias | at most 5 ms | 2.81 ms | 4.53 ms | 1.71 ms | wakeup | met |
+| wakeup_start | at least 10 nA | 43.0 nA | 29.1 nA | 78.9 nA | wakeup | met |
+| wakeup_reference | at least 1 nA | 2.37 nA | 1.58 nA | 3.99 nA | wakeup | met |
+| poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 77.8 nA | poweron | met |
+| poweron_reference | at least 1 nA | 2.33 nA | 1.57 nA | 3.94 nA | poweron | met |
+| regulator_stability | at least 45 deg | 67.6 deg | 73.9 deg | 61.1 deg | regloop | met |
+| buffer_stability | at least 60 deg | 89.9 deg | 90.0 deg | 90.1 deg | bufloop | met |
 | wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.27 V | 1.23 V | wakeup | met |
-| ripple_step_agreement (project) | at most 0.1 ppm | 0.15 ppm | none | 0.23 ppm | ripple | open |
-| poweron_rail_peak (project) | at most 1.4 V | 1.40 V | 1.49 V | 1.34 V | poweron | open |
+| poweron_rail_peak (project) | at most 1.4 V | 1.25 V | 1.29 V | 1.34 V | poweron | met |
+| ripple_step_agreement (project) | at most 0.1 ppm | 0.18 ppm | 0.10 ppm | 0.24 ppm | ripple | open |
 | amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 0.0 | steady | open |
+| amp_ok_settled_mismatch (project) | at least 0.9 of vreg, 10 samples | 1.0 | | | steady | met |
 | amp_ok_startup (project) | at most 0.1 of vreg | 0.0 | 1.0 | 0.0 | wakeup | open |
-| mirror_headroom (project) | at most 100 mV | 550 mV | 438 mV | 336 mV | steady | open |
-| stress_thick_oxide (project) | at most 3.3 V | 13.8 V | 4.3 V | 14.9 V | stress | open |
-| stress_thin_oxide (project) | at most 1.5 V | 5.3 V | 3.8 V | 5.1 V | stress | open |
+| mirror_headroom (project) | at most 100 mV | 550 mV | 432 mV | 335 mV | steady | open |
+| stress_thick_oxide (project) | at most 3.3 V | 13.3 V | 2.4 V | 14.5 V | stress | open |
+| stress_thin_oxide (project) | at most 1.5 V | 5.3 V | 3.5 V | 5.0 V | stress | open |
+
+The supply current at ss and ff is printed in parentheses because its row
+holds only at tt. The frequency_line figures still take the settled bias from
+one first-guess trial at each battery level, not from the energy-balance
+search, and the ripple figures stand only once ripple_step_agreement is met.
+The planted fault (a degeneration segment of the amplitude loop drawn ten
+times too long) is caught by negative_resistance in the same run.
 
 The model, the clock_ok counter and its flow, and the layout are not built, so
 their rows (model_swing, startup_time, logic_*, flow_*) have no bench yet.
 
-The whole sign-off of that run (`signoff run signoff/pacexo.toml` inside
-`.ci/run`, with the pytest tests and the netlisting) took 1018 s of wall time
-and 7154 s of user CPU time, about 119 CPU-minutes, on an 8-core machine.
+The whole `.ci/run` of that commit (package installation, netlisting, the
+pytest tests and `signoff run signoff/pacexo.toml`) took 1141 s of wall time
+and 8062 s of user CPU time, about 134 CPU-minutes, on an 8-core machine.
 
 ## Getting started
 
