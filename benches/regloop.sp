@@ -9,8 +9,7 @@ vbat vbat 0 dc {vdd}
 vpd pdr 0 dc 0
 rpd pdr pd 1k
 
-* one copy of the regulator, run at the light and then the heavy load (two copies in one
-* matrix defeat the operating-point search at 1.8 V, 0 C)
+* one copy of the regulator, run at the light and then the heavy load
 xctl1 vbat 0 pd vreg1 vbn1 ok1 pdn1 pdbn1 vclamp1 vlow1 vcp1 boost1 rst1 pd_ctrl
 xref1 vbat 0 pdn1 pdbn1 vclamp1 vcp1 vclamp1 boost1 vbn1 vbp1 ok1 ia1 ib1 ic1 id1 ie1 if1 ptat_ref
 xvr1 vbat 0 vbp1 vcp1 vref1 vref
@@ -30,9 +29,7 @@ xd1 id1 id1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xe1 ie1 ie1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xf1 if1 if1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
-* The power-down ladder in pd_ctrl carries femtoamps at 1.8 V, 0 C, and Newton's method cannot
-* solve its taps without a path to ground: 10 TOhm on every node, far below the running currents.
-.option rshunt=1e13
+.include shunt.inc
 
 .control
 set num_threads=1

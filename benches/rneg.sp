@@ -19,9 +19,7 @@ cshunt xi xo {xtal_c0}
 cpad_xi xi 0 {xtal_cpad}
 cpad_xo xo 0 {xtal_cpad}
 
-* The power-down ladder in pd_ctrl carries femtoamps at 1.8 V, 0 C, and Newton's method cannot
-* solve its taps without a path to ground: 10 TOhm on every node, far below the running currents.
-.option rshunt=1e13
+.include shunt.inc
 
 .control
 set num_threads=1

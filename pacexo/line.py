@@ -84,9 +84,7 @@ def main(argv):
                             "impedance_%d" % index)
             vreg = spice.log_value(log, "vreg_v")
             ibias = spice.log_value(log, "ibias_na")
-            if vreg < transient.LIVE_RAIL_V or ibias < transient.LIVE_BIAS_NA:
-                raise spice.SimulationError("impedance_%d: the operating point is not live "
-                                            "(vreg %.3f V, start-up bias %.3g nA)" % (index, vreg, ibias))
+            transient.require_live(vreg, ibias, "impedance_%d" % index)
             reactance = spice.log_value(log, "reactance")
             frequency = oscillation_frequency(bench.lm, bench.cm, reactance, bench.frequency)
             frequencies.append(frequency)

@@ -14,10 +14,8 @@ class SimulationError(RuntimeError):
 
 # A deck holds this line where run_robust puts each integration setting in turn.
 OPTIONS_MARK = "* integration options"
-# The power-down ladder in pd_ctrl carries femtoamps at 1.8 V, 0 C, and Newton's method cannot
-# solve its taps without a path to ground.  10 TOhm on every node is far below the running
-# currents; the decks rneg, regloop and bufloop carry the same line.
-SHUNT = ".option rshunt=1e13"
+# Every deck that takes an operating point of the macro includes this (see the file).
+SHUNT = ".include %s" % (pathlib.Path(__file__).resolve().parent.parent / "benches" / "shunt.inc")
 # What a stalled run prints: KLU can also give up with 'out of memory' where Sparse stalls.
 STALLS = ("timestep too small", "out of memory", "simulation(s) aborted")
 

@@ -74,9 +74,7 @@ class Bench:
         log = spice.run("\n".join(lines).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n",
                         self.folder, "op")
         vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
-        if vreg < transient.LIVE_RAIL_V or ibias < transient.LIVE_BIAS_NA:
-            raise spice.SimulationError("the operating point is not live (vreg %.3f V, start-up bias "
-                                        "%.3g nA)" % (vreg, ibias))
+        transient.require_live(vreg, ibias, "op")
         print("operating point: vreg %.3f V, start-up bias %.1f nA" % (vreg, ibias), flush=True)
 
     def estimate(self):

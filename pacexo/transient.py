@@ -65,6 +65,13 @@ def deck(title, battery, pd_drive, stop, step):
     return "\n".join(lines) + "\n"
 
 
+def require_live(vreg, ibias, name):
+    """Fail unless the rail and the core's start-up bias of an operating point are up."""
+    if vreg < LIVE_RAIL_V or ibias < LIVE_BIAS_NA:
+        raise spice.SimulationError("%s: the operating point is not live (vreg %.3f V, start-up "
+                                    "bias %.3g nA)" % (name, vreg, ibias))
+
+
 def record(text, name):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/" + name))
     (folder / "record.txt").unlink(missing_ok=True)
