@@ -76,7 +76,10 @@ their rows (model_swing, startup_time, logic_*, flow_*) have no bench yet.
 
 The whole `.ci/run` of that commit (package installation, netlisting, the
 pytest tests and `signoff run signoff/pacexo.toml`) took 1141 s of wall time
-and 8062 s of user CPU time, about 134 CPU-minutes, on an 8-core machine.
+and 8062 s of user CPU time, about 134 CPU-minutes, on an 8-core machine. The
+CI run of e4f3686, which only moved the shunt option into one file, gave the
+same figures in 1258 s of wall time and 8725 s of user CPU time (145
+CPU-minutes), so the sign-off sits close to its 150 CPU-minute budget.
 
 ## Getting started
 
