@@ -9,13 +9,18 @@ CONFIG := signoff/pacexo.toml
 CORNER ?= tt_3v3_27c
 PYTHON ?= python3
 
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+# Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
+CORE_LEAVES := $(patsubst %,build/spice/%.spice,pierce_core amp_ctrl lpf_buffer)
 
-.PHONY: all netlist sim test signoff ci clean
+.PHONY: all netlist layout picture sim test signoff ci clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 # Netlist the xschem leaf cells
 netlist: $(NETLISTS)
@@ -26,6 +31,24 @@ build/spice/%.spice: blocks/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
+
+# Schematic of the drawn core for LVS: its three leaves and the level above them
+build/spice/xo_core.spice: $(CORE_LEAVES) spice/xo_core.sp
+	cat $^ > $@
+
+# Draw the core with Magic in batch; Magic leaves the rhigh marker layers out of its GDS
+layout: build/layout/xo_core.gds build/spice/xo_core.spice
+
+build/layout/xo_core.gds: layout/xo_core.tcl layout/mark_resistors.py
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag xo_core.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/xo_core.tcl > magic.log 2>&1 < /dev/null
+	@grep -q '^xo_core: bounding box' build/layout/magic.log || { tail -5 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/mark_resistors.py $@
+
+# Picture of the drawn core for the documentation
+picture: build/layout/xo_core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout.png
 
 # Run one bench at one corner without mismatch, e.g. make sim BENCH=steady CORNER=ss_1v8_0c
 sim: netlist
@@ -38,7 +61,7 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 # Build, test and sign off every configuration, then print what is still open
-ci: netlist test
+ci: netlist layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
