@@ -36,6 +36,30 @@ def check_train(edges, cycles, tolerance=0.05):
     return edges
 
 
+def mean_crossings(time, value, rising=True, passes=3):
+    """Crossings of value about its own mean over one period centred on each sample.
+
+    A DC level that drifts moves fixed-level crossings by its slope over the signal's, cycle
+    after cycle, and reads as a period error.  The centred one-period mean removes a linear
+    drift exactly, so the period is first taken from mid-level crossings and then refined.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("waveform has too few points")
+    edges = crossings(time, value, 0.5 * (value.max() + value.min()), rising)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    for _ in range(passes):
+        if edges.size < 3:
+            raise MeasureError("waveform has under two cycles")
+        cycle = float(np.median(np.diff(edges)))
+        centre = time[(time - 0.5 * cycle >= time[0]) & (time + 0.5 * cycle <= time[-1])]
+        mean = (np.interp(centre + 0.5 * cycle, time, integral)
+                - np.interp(centre - 0.5 * cycle, time, integral)) / cycle
+        edges = crossings(centre, np.interp(centre, time, value) - mean, 0.0, rising)
+    return edges
+
+
 def period(edges, cycles):
     """Least-squares period of an edge train over at least cycles whole cycles."""
     edges = check_train(edges, cycles)
@@ -57,6 +81,76 @@ def cycle_mean(time, value, edges):
     inner_time = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
     inner_value = np.interp(inner_time, time, value)
     return float(_trapezoid(inner_value, inner_time) / (edges[-1] - edges[0]))
+
+
+def window_means(time, value, edges, size):
+    """Means of value over consecutive windows of size cycles."""
+    return np.array([cycle_mean(time, value, edges[start:start + size + 1])
+                     for start in range(0, edges.size - size, size)])
+
+
+def geometric_remainder(means, max_ratio=0.98):
+    """Change still to come in window means that settle as a sum of decaying modes.
+
+    means holds one row per window and one column per node.  The steps between windows are
+    fitted by one second-order recurrence common to every column, which holds a fast mode
+    left by a restart beside the slow one, or a damped ringing pair.  Where the fitted modes
+    do not decay within max_ratio per window, one common ratio is fitted instead and held
+    below max_ratio, so a drift that does not settle gives a bounded step.  Returns the
+    change to come per column and the ratio of the slowest mode.
+    """
+    means = np.asarray(means, float)
+    if means.ndim == 1:
+        means = means[:, None]
+    if means.shape[0] < 5:
+        raise MeasureError("settling needs at least five windows")
+    steps = np.diff(means, axis=0)
+
+    # Second-order recurrence over all columns
+    rows = np.array([[steps[j + 1, c], steps[j, c]] for j in range(steps.shape[0] - 2)
+                     for c in range(steps.shape[1])])
+    targets = np.array([steps[j + 2, c] for j in range(steps.shape[0] - 2)
+                        for c in range(steps.shape[1])])
+    (first, second), *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    roots = np.roots([1.0, -first, -second])
+    slowest = float(np.max(np.abs(roots)))
+    if slowest < max_ratio:
+        history = [steps[-2], steps[-1]]
+        total = np.zeros(steps.shape[1])
+        for _ in range(int(np.ceil(np.log(1e-6) / np.log(max(slowest, 1e-3)))) + 2):
+            following = first * history[-1] + second * history[-2]
+            history.append(following)
+            total += following
+        return total, slowest
+
+    # One common ratio
+    previous, following = steps[:-1], steps[1:]
+    power = float(np.sum(previous * previous))
+    ratio = float(np.sum(previous * following)) / power if power > 0 else 0.0
+    ratio = min(max(ratio, 0.0), max_ratio)
+    powers = ratio ** np.arange(steps.shape[0])
+    scale = (powers @ steps) / float(powers @ powers)
+    return scale * powers[-1] * ratio / (1 - ratio), ratio
+
+
+def edge_time(time, value, low, high):
+    """Slower of the mean 10 to 90 % rise and the mean 90 to 10 % fall between low and high."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    bottom, top = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    times = []
+    for rising in (True, False):
+        first = crossings(time, value, bottom if rising else top, rising)
+        second = crossings(time, value, top if rising else bottom, rising)
+        spans = []
+        for start in first:
+            after = second[second > start]
+            if after.size:
+                spans.append(after[0] - start)
+        if not spans:
+            raise MeasureError("no complete %s edge" % ("rising" if rising else "falling"))
+        times.append(float(np.mean(spans)))
+    return max(times)
 
 
 def duty(time, value, level, cycles):

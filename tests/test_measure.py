@@ -83,3 +83,46 @@ def test_settle_time_needs_the_whole_record():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, time, 0.5e-3, 2e-3)
+
+
+def test_period_of_sine_with_drifting_dc():
+    frequency, step = 32794.0, 100e-9
+    time = np.arange(0, 42 / frequency, step)
+    # 8 mV of DC drift over the window, as in an unsettled final window
+    wave = 0.42 + 8e-3 * time / time[-1] + 0.09 * np.sin(2 * np.pi * frequency * time + 0.3)
+    fixed = measure.crossings(time, wave, 0.5 * (wave.max() + wave.min()))
+    assert abs(1 / measure.period(fixed, 38) / frequency - 1) > 1e-4
+    edges = measure.mean_crossings(time, wave)
+    assert 1 / measure.period(edges, 38) == pytest.approx(frequency, rel=1e-6)
+
+
+def test_geometric_remainder_of_two_nodes():
+    windows = np.arange(8)[:, None]
+    means = np.hstack([0.6 - 0.03 * 0.8 ** windows, 0.4 + 0.01 * 0.8 ** windows])
+    remaining, ratio = measure.geometric_remainder(means)
+    assert ratio < 0.98
+    assert remaining == pytest.approx([0.6 - means[-1, 0], 0.4 - means[-1, 1]], rel=1e-6)
+
+
+def test_geometric_remainder_is_bounded_for_a_ramp():
+    means = np.linspace(0, 7e-3, 8)
+    remaining, ratio = measure.geometric_remainder(means)
+    assert ratio == pytest.approx(0.98)
+    assert 0 < remaining[0] <= 1e-3 * 0.98 / 0.02
+
+
+def test_edge_time_is_the_slower_edge():
+    period, rise, fall = 30.5e-6, 20e-9, 300e-9
+    time = np.linspace(0, 5 * period, 500001)
+    phase = time % period
+    wave = np.clip(np.minimum(phase / rise, (0.5 * period + fall - phase) / fall), 0, 1)
+    assert measure.edge_time(time, 1.2 * wave, 0.0, 1.2) == pytest.approx(0.8 * fall, rel=1e-3)
+
+
+def test_geometric_remainder_of_a_fast_and_a_slow_mode():
+    windows = np.arange(9)[:, None]
+    means = np.hstack([0.6 + 0.02 * 0.4 ** windows - 0.03 * 0.93 ** windows,
+                       0.4 - 0.01 * 0.4 ** windows + 0.01 * 0.93 ** windows])
+    remaining, ratio = measure.geometric_remainder(means)
+    assert ratio == pytest.approx(0.93, rel=1e-6)
+    assert remaining == pytest.approx([0.6 - means[-1, 0], 0.4 - means[-1, 1]], rel=1e-6)
