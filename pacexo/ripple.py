@@ -1,21 +1,11 @@
-"""Period change with square ripple on the battery, from a paired transient.
-
-Four runs start from the same operating point and the same pump burst, to the first guess of
-the settled current: quiet and rippled, each at 20 ns and at 10 ns.  The quiet and rippled
-runs of a pair have the same breakpoints, because the quiet battery is the same pulse with
-zero height, so the slow settling of the bias after the pump, common to both, drops out of
-the change of period.  SETTLE_S is short to keep four runs at 10 and 20 ns within the
-sign-off's time.  The two changes of period must agree within 0.1 ppm (row
-ripple_step_agreement), and the figure is their Richardson extrapolation, taken as a magnitude.
-"""
+"""Period change with square ripple on the battery, from a paired transient."""
 
 import os
 import sys
 
 from pacexo import measure, spice, steady
 
-SETTLE_S = 0.3e-3
-WINDOW_CYCLES = 8
+WINDOW_CYCLES = 16
 STEPS_S = (20e-9, 10e-9)
 AGREEMENT_PPM = 0.1
 
@@ -27,9 +17,10 @@ def battery(ripple):
     return "pulse({vdd} {vdd-%g} %g 10n 10n %g %g)" % (ripple, half, half - 10e-9, 1 / frequency)
 
 
-def period(bench, ripple, step, name):
-    reading = bench.trial(bench.estimate(), cycles=WINDOW_CYCLES + 2, name=name,
-                          battery=battery(ripple), step=step, settle=SETTLE_S)
+def period(bench, state, current, ripple, step, name):
+    """Least-squares period of the motional current's zero crossings after the restart."""
+    reading = bench.run(state, current, steady.SKIP_CYCLES + WINDOW_CYCLES + 1, name,
+                        battery=battery(ripple), step=step)
     return measure.period(reading.edges, WINDOW_CYCLES)
 
 
@@ -51,18 +42,25 @@ def figure(coarse, fine):
 def main(argv):
     levels = argv[1:]
     bench = steady.Bench(levels, os.environ.get("SIGNOFF_DIR", "build/ripple"))
-    bench.folder.mkdir(parents=True, exist_ok=True)
     ripple = float(os.environ["SIGNOFF_RIPPLE_VPP"])
     try:
-        bench.check_live()
+        # Find the settled state first
+        state = bench.operating_point()
+        current, state, _, reading = steady.search(bench, state, steady.balance_guess())
+        vgdc = state.means["v(xtop.vgdc)"]
+        predicted, _ = steady.ac_frequency(bench, steady.corner_value("vdd"), vgdc, "impedance")
+        print("settled at %.1f nA: %.3f Hz from the motional current at the search step, %.3f Hz "
+              "from the .ac impedance" % (current * 1e9, reading.frequency(), predicted), flush=True)
+
+        # Run each pair from that state, quiet battery first
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)
-            quiet = period(bench, 0.0, step, "quiet_" + tag)
-            rippled = period(bench, ripple, step, "ripple_" + tag)
+            quiet = period(bench, state, current, 0.0, step, "quiet_" + tag)
+            rippled = period(bench, state, current, ripple, step, "ripple_" + tag)
             changes.append(change_ppm(quiet, rippled))
-            print("step %g ns: quiet period %.9g s, period change %.4f ppm"
-                  % (step * 1e9, quiet, changes[-1]), flush=True)
+            print("step %g ns: quiet %.4f Hz, period change %.4f ppm"
+                  % (step * 1e9, 1 / quiet, changes[-1]), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print("ripple failed: %s" % error, file=sys.stderr)
         return 1
@@ -70,8 +68,7 @@ def main(argv):
     print("dperiod_20ns_ppm = %.6g" % coarse)
     print("dperiod_10ns_ppm = %.6g" % fine)
     print("step_agreement_ppm = %.6g" % abs(fine - coarse))
-    # the row ripple_step_agreement holds the two steps within AGREEMENT_PPM; without it the
-    # extrapolated figure is not to be trusted, whatever its size
+    # The extrapolation only holds where the two steps agree (row ripple_step_agreement)
     if abs(fine - coarse) > AGREEMENT_PPM:
         print("ripple: the two step sizes disagree by more than %g ppm" % AGREEMENT_PPM, file=sys.stderr)
     print("dperiod_ppm = %.6g" % figure(coarse, fine))

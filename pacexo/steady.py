@@ -9,30 +9,55 @@ import numpy as np
 
 from pacexo import measure, spice, transient
 
-PUMP_CYCLES = 3
-SETTLE_S = 4.0e-3            # bias settling after the pump, in each search trial
-SEARCH_CYCLES = 20           # cycles measured in each search trial
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Search trials
 SEARCH_STEP_S = 250e-9
-FINAL_SETTLE_S = 4.0e-3      # settling before the measured window
+SKIP_CYCLES = 6              # first fast settling after a restart
+FIT_CYCLES = 5               # window of the settling fit
+FIT_WINDOWS = 8
+READ_CYCLES = 20             # negative resistance over the last cycles of a run
+SEARCH_SETTLED_V = 2e-3
+SEARCH_DRIFT_V = 1.5e-3
+SETTLE_RUNS = 8
+MAX_TRIALS = 12
+TOLERANCE = 0.05
+CLIMB_FACTOR = 1.1
+FINE_FACTOR = 1.03
+START_FRACTION = 0.95
+
+# Final window
+FINAL_STEP_S = 100e-9        # the crystal test rings down at this step
 MEASURE_CYCLES = 40
-MAX_STEP_S = 100e-9          # step of the measured window; the crystal test rings down at it
+FINAL_SKIP_CYCLES = 20       # the restart's own transient
+FINAL_SETTLED_V = 1e-3
+FINAL_RUNS = 3
+
 LOAD_CAP_F = 6.1e-12
-MAX_TRIALS = 8
-STEP_FACTOR = 1.5            # step of the current until the balance is bracketed
+MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motional current over gx
+
+# Balance found by this search at each corner with --samples 0; the climb of every run and
+# mismatch sample starts at START_FRACTION of it
+BALANCE_A = {
+    "tt_3v3_27c": 225e-9,
+    "ss_1v8_0c": 191e-9,
+    "ff_3v6_70c": 300e-9,
+}
+
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
 # tests/test_crystal.py); a stalled run is repeated with a 10 uV vntol for the microvolt
-# nodes, then with KLU's pivoting (doc/failures.rst).
+# nodes, then with KLU's pivoting.
 OPTION_SETS = (
     ".option method=trap reltol=1e-4",
     ".option method=trap reltol=1e-4 vntol=1e-5",
     ".option method=trap reltol=1e-4 klu vntol=1e-5",
 )
-TOLERANCE = 0.05
-# First guess of the settled motional current: the balance that steady found at tt_3v3_27c
-# (fourth trial: 217 nA pumped, 83.5 kOhm against the crystal's 80 kOhm)
-SETTLED_GUESS_A = 220e-9
+
+# Slow nodes that a restart holds in its operating point, and the crystal's two states
+STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)")
+CRYSTAL_NODES = ("v(im)", "v(vc)")
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
-           "v(xtop.vs)", "v(xtop.amp_ok)", "i(vbat_source)"]
+           "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "i(vbat_source)", "v(im)", "v(vc)"]
 
 
 def corner_value(name):
@@ -42,12 +67,50 @@ def corner_value(name):
     return float(value)
 
 
+def balance_guess():
+    """Committed balance of this corner, or the typical one at a corner without its own."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in BALANCE_A:
+        return BALANCE_A[corner]
+    print("no committed balance for corner '%s': the climb starts from tt_3v3_27c's" % corner,
+          flush=True)
+    return BALANCE_A["tt_3v3_27c"]
+
+
+class State:
+    """Slow nodes and crystal state from which a run restarts.
+
+    Each node is its settled mean plus its deviation at one peak of the motional current per
+    ampere of that current, so a restart at another current scales the oscillation and keeps
+    the bias.
+    """
+
+    def __init__(self, means, deviations):
+        self.means = dict(means)
+        self.deviations = dict(deviations)
+
+    @classmethod
+    def at_rest(cls, values):
+        """The operating point, with the crystal to be started at its peak current."""
+        deviations = {node: 0.0 for node in STATE_NODES}
+        deviations.update({"v(im)": 1.0 / MOTIONAL_GAIN, "v(vc)": 0.0})
+        means = {node: values[node] for node in STATE_NODES}
+        means.update({"v(im)": 0.0, "v(vc)": 0.0})
+        return cls(means, deviations)
+
+    def ic(self, current):
+        values = ["%s=%.9g" % (node, self.means[node] + current * self.deviations[node])
+                  for node in STATE_NODES + CRYSTAL_NODES]
+        return ".ic " + " ".join(values)
+
+
 class Bench:
     """Decks and readings of one corner."""
 
     def __init__(self, levels, folder):
         self.levels = [str(pathlib.Path(level).resolve()) for level in levels]
         self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
         if not self.header or not self.netlist:
@@ -60,34 +123,19 @@ class Bench:
         load = 0.5 * (LOAD_CAP_F + self.cpad)
         series = 1.0 / (2 * math.pi * math.sqrt(self.lm * self.cm))
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
-        self.fixture = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crystal.inc"
+        self.fixture = ROOT / "benches" / "crystal.inc"
+        self.counted = 0
 
-    def check_live(self):
-        """Fail unless the deck's own operating point has the rail and the start-up bias up.
-
-        Every trial starts from this operating point, and a dead one would leave the pump
-        burst on a core without bias.
-        """
-        lines = ["steady operating point"] + self.circuit(0.0, "dc {vdd}")
-        lines += [".control", "set num_threads=1", "op", 'echo "vreg_v = $&v(xtop.vreg)"',
-                  "let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"', ".endc", ".end"]
-        log = spice.run("\n".join(lines).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n",
-                        self.folder, "op")
-        vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
-        transient.require_live(vreg, ibias, "op")
-        print("operating point: vreg %.3f V, start-up bias %.1f nA" % (vreg, ibias), flush=True)
-
-    def estimate(self):
-        """First guess of the settled motional current."""
-        return SETTLED_GUESS_A
-
-    def circuit(self, pump_v, battery):
-        """The macro on its crystal, battery and pd source, without analysis."""
+    def includes(self, top=True):
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
-        lines += [".include %s" % level for level in self.levels]
-        lines += [
-            ".param pump_v=%.6g pump_f=%.8g pump_cycles=%d pump_delay=0"
-            % (pump_v, self.frequency, PUMP_CYCLES),
+        lines += [".include %s" % level for level in self.levels
+                  if top or not level.endswith("pacexo.sp")]
+        return lines
+
+    def circuit(self, battery):
+        """The macro on its crystal, battery, pd source and clock load, without analysis."""
+        lines = self.includes() + [
+            ".param pump_v=0 pump_f=%.8g pump_cycles=1 pump_delay=0" % self.frequency,
             ".include %s" % self.fixture,
             "vbat_source supply 0 %s" % battery,
             "rbat supply vbat 10",
@@ -100,15 +148,29 @@ class Bench:
         ]
         return lines
 
-    def pump_voltage(self, current):
-        return 2 * self.lm * current / (PUMP_CYCLES / self.frequency)
+    def operating_point(self, battery="dc {vdd}"):
+        """The deck's own operating point, which must be live; it starts the first trial."""
+        lines = ["steady operating point"] + self.circuit(battery)
+        probes = {"vreg_v": "v(xtop.vreg)"}
+        probes.update({"node%d" % index: node for index, node in enumerate(STATE_NODES)})
+        control = [".control", "set num_threads=1", "op"]
+        control += ['echo "%s = $&%s"' % (name, node) for name, node in probes.items()]
+        control += ["let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"',
+                    ".endc", ".end"]
+        text = "\n".join(lines + control).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n"
+        log = spice.run(text, self.folder, "op")
+        value = {name: spice.log_value(log, name) for name in list(probes) + ["ibias_na"]}
+        transient.require_live(value["vreg_v"], value["ibias_na"], "op")
+        print("operating point: vreg %.3f V, start-up bias %.1f nA"
+              % (value["vreg_v"], value["ibias_na"]), flush=True)
+        return State.at_rest({node: value["node%d" % index]
+                              for index, node in enumerate(STATE_NODES)})
 
-    def deck(self, current, cycles, battery="dc {vdd}", step=SEARCH_STEP_S, settle=SETTLE_S):
-        """Pump the motional branch to current, let the bias settle, then record."""
-        pump_time = PUMP_CYCLES / self.frequency
-        stop = pump_time + settle + cycles / self.frequency
-        lines = ["steady trial"] + self.circuit(self.pump_voltage(current), battery)
-        lines += [
+    def deck(self, state, current, cycles, battery, step):
+        # half a cycle spare, since the trapezoidal rule runs slow at the search step
+        stop = (cycles + 0.5) / self.frequency
+        lines = ["steady run"] + self.circuit(battery) + [
+            state.ic(current),
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
             "set num_threads=1",
@@ -117,85 +179,177 @@ class Bench:
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=10",
+            # clk's edges at the solver's own points, before the record is put on a grid
+            "wrdata edges.txt v(clk)",
             "linearize %s" % " ".join(VECTORS),
             "wrdata trial.txt %s" % " ".join(VECTORS),
             ".endc",
             ".end",
         ]
-        return "\n".join(lines) + "\n", pump_time + settle
+        return "\n".join(lines) + "\n"
 
-    def trial(self, current, cycles=SEARCH_CYCLES, name="trial", **options):
-        text, start = self.deck(current, cycles, **options)
-        (self.folder / "trial.txt").unlink(missing_ok=True)
-        spice.run_robust(text, self.folder, name, OPTION_SETS)
+    def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
+            skip=SKIP_CYCLES):
+        """One restart from state at the given motional current, read after skip cycles."""
+        for output in ("trial.txt", "edges.txt"):
+            (self.folder / output).unlink(missing_ok=True)
+        spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
+                         OPTION_SETS)
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
+        edges = spice.read_table(self.folder / "edges.txt", ["v(clk)"])
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
-        return Reading(table, start, cycles)
+        self.counted += 1
+        return Reading(table, cycles, skip, edges)
+
+    def settle(self, state, current, name, battery="dc {vdd}"):
+        """Restart at current until the bias settles; each restart starts from the asymptote.
+
+        The bias settles with time constants of several ms, while the crystal's envelope
+        barely moves, so each run's window means are extrapolated to where they head and
+        the next run starts there.  A trial is settled when vs holds within its window and
+        either little change is still to come or two runs in a row head for the same bias:
+        the restart itself leaves a transient of about 0.6 ms at ff_3v6_70c that the fit
+        reads as the same change each time.
+        """
+        cycles = SKIP_CYCLES + FIT_CYCLES * FIT_WINDOWS
+        watched = ("v(xtop.vs)", "v(xtop.vgdc)")
+        previous = None
+        for attempt in range(SETTLE_RUNS):
+            reading = self.run(state, current, cycles, "%s_%d" % (name, attempt), battery)
+            remaining = reading.remaining()
+            state = reading.state(remaining)
+            moved = (max(abs(state.means[node] - previous.means[node]) for node in watched)
+                     if previous else float("inf"))
+            vs_drift = reading.drift()[1]
+            print("  run %d: rneg %.1f kOhm, vs drift %+.2f mV, to come vs %+.2f mV, vgdc %+.2f mV, "
+                  "xi %+.2f mV, ratio %.3f, target moved %.2f mV"
+                  % (attempt, reading.negative_resistance() / 1e3, vs_drift * 1e3,
+                     remaining["v(xtop.vs)"] * 1e3, remaining["v(xtop.vgdc)"] * 1e3,
+                     remaining["v(xi)"] * 1e3, remaining["ratio"], moved * 1e3), flush=True)
+            coming = min(max(abs(remaining[node]) for node in watched), moved)
+            if coming < SEARCH_SETTLED_V and abs(vs_drift) < SEARCH_DRIFT_V:
+                return reading, state
+            previous = state
+        raise spice.SimulationError("%s: the bias did not settle in %d runs" % (name, SETTLE_RUNS))
 
 
 class Reading:
-    """Figures of one recorded window."""
+    """Figures of one recorded run, over whole cycles of the motional current."""
 
-    def __init__(self, table, start, cycles):
+    def __init__(self, table, cycles, skip, edge_table=None):
+        self.full = table
+        self.edge_table = edge_table
         time = table["time"]
-        late = time >= start
-        self.time = time[late]
-        self.table = {key: value[late] for key, value in table.items()}
-        xi = self.table["v(xi)"]
-        level = 0.5 * (xi.max() + xi.min())
-        edges = measure.crossings(self.time, xi, level, True)
-        self.edges = measure.check_train(edges, cycles - 2)
-        self.cycles = self.edges.size - 1
+        edges = measure.crossings(time, table["i(vmot)"], 0.0, True)
+        # the record starts at a peak of the current, so its first crossing opens cycle one
+        edges = measure.check_train(edges[skip:], cycles - skip - 1)
+        self.edges = edges
+        self.time = time
+        self.table = table
+        self.cycles = edges.size - 1
 
-    def mean(self, name):
-        return measure.cycle_mean(self.time, self.table[name], self.edges)
+    def last(self, cycles):
+        return self.edges[-min(cycles, self.cycles) - 1:]
 
-    def motional_current(self):
-        return measure.amplitude(self.time, self.table["i(vmot)"], self.edges)
+    def mean(self, name, edges=None):
+        return measure.cycle_mean(self.time, self.table[name], self.edges if edges is None else edges)
 
-    def negative_resistance(self):
+    def motional_current(self, edges=None):
+        return measure.amplitude(self.time, self.table["i(vmot)"],
+                                 self.last(READ_CYCLES) if edges is None else edges)
+
+    def negative_resistance(self, edges=None):
+        edges = self.last(READ_CYCLES) if edges is None else edges
         branch = self.table["v(xi)"] - self.table["v(xo)"]
-        power = measure.cycle_mean(self.time, branch * self.table["i(vmot)"], self.edges)
-        current = self.motional_current()
-        return 2 * power / current ** 2
+        power = measure.cycle_mean(self.time, branch * self.table["i(vmot)"], edges)
+        return 2 * power / self.motional_current(edges) ** 2
+
+    def frequency(self):
+        return 1.0 / measure.period(self.edges, self.cycles)
+
+    def remaining(self):
+        """Change still to come at each slow node, from the window means of this run."""
+        windows = np.column_stack([
+            measure.window_means(self.time, self.table[node], self.edges, FIT_CYCLES)
+            for node in STATE_NODES])
+        change, ratio = measure.geometric_remainder(windows[-FIT_WINDOWS:])
+        result = dict(zip(STATE_NODES, change))
+        result["ratio"] = ratio
+        return result
+
+    def state(self, remaining):
+        """Restart state at the last peak of the current, moved by the change still to come."""
+        edges = self.last(1)
+        window = (self.time >= edges[0]) & (self.time <= edges[-1])
+        peak = np.nonzero(window)[0][np.argmax(self.table["i(vmot)"][window])]
+        amplitude = self.motional_current(edges)
+        means, deviations = {}, {}
+        for node in STATE_NODES:
+            mean = self.mean(node, edges)
+            means[node] = mean + remaining[node]
+            deviations[node] = (self.table[node][peak] - mean) / amplitude
+        for node in CRYSTAL_NODES:
+            means[node] = 0.0
+            deviations[node] = self.table[node][peak] / amplitude
+        return State(means, deviations)
 
     def drift(self):
-        """Offset of the buffer and drift of vs and of the envelope over the window."""
+        """Drift of vs and of the buffer offset between the window's halves, and the envelope."""
         half = self.edges.size // 2
         first, second = self.edges[:half + 1], self.edges[half:]
-        vs_drift = (measure.cycle_mean(self.time, self.table["v(xtop.vs)"], second)
-                    - measure.cycle_mean(self.time, self.table["v(xtop.vs)"], first))
-        offset = self.mean("v(xi)") - self.mean("v(xtop.vgdc)")
-        early = measure.amplitude(self.time, self.table["i(vmot)"], first)
-        late = measure.amplitude(self.time, self.table["i(vmot)"], second)
+        vs_drift = self.mean("v(xtop.vs)", second) - self.mean("v(xtop.vs)", first)
+        offsets = [self.mean("v(xi)", part) - self.mean("v(xtop.vgdc)", part) for part in (first, second)]
+        early, late = self.motional_current(first), self.motional_current(second)
         span = 0.5 * (second[-1] - first[0]) * 1e3
         envelope = (late - early) / early / span * 100
-        return offset, vs_drift, envelope
+        offset = self.mean("v(xi)") - self.mean("v(xtop.vgdc)")
+        return offset, vs_drift, offsets[1] - offsets[0], envelope
 
 
-def search(bench, start):
-    """Search of the motional current at which the circuit's loss equals Rm.
+def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
+    """Motional current at which the circuit's loss equals Rm, the first one from below.
 
-    Until one trial has read more and another less negative resistance than Rm, the current
-    steps by STEP_FACTOR towards the balance.  Then each guess lies inside the tightest such
-    bracket, by the Illinois form of regula falsi, so a reading that the unsettled bias has
-    made uneven cannot throw the search out of the interval where the balance lies.
+    The current climbs by CLIMB_FACTOR from START_FRACTION of start while the circuit reads
+    more negative resistance than Rm, so the search meets the balance that a start-up from
+    noise reaches and never one beyond it.  Then each guess lies inside the bracket, by the
+    Illinois form of regula falsi.  Each trial restarts from the settled state of the trial
+    nearest in current.
+
+    A start-up grows slowly enough for the bias to follow it.  Where a step of the climb reads
+    more negative resistance than the trial below it, the bias may have left its branch only
+    because the step was large, so the step is halved from the lower trial until it is under
+    FINE_FACTOR; a rise that stays is taken as the end of the branch.
     """
     above, below = None, None        # [current, excess] with excess > 0 and < 0
-    side = 0                         # which end the last guess replaced, for Illinois
-    current = start
+    side = 0
+    current = start * (START_FRACTION if climb else 1.0)
+    settled = []                     # (current, state)
+    last = None                      # (current, rneg) of the last trial kept on the climb
     for count in range(MAX_TRIALS):
-        reading = bench.trial(current, name="trial%d" % count, step=SEARCH_STEP_S)
+        if settled:
+            state = min(settled, key=lambda item: abs(math.log(item[0] / current)))[1]
+        print("trial %d: %.1f nA" % (count, current * 1e9), flush=True)
+        reading, state = bench.settle(state, current, "%s%d" % (name, count), battery)
+        settled.append((current, state))
         resistance = reading.negative_resistance()
-        measured = reading.motional_current()
-        offset, vs_drift, envelope = reading.drift()
-        print("trial %d: pumped %.1f nA, measured %.1f nA, rneg %.1f kOhm, "
-              "offset %.2f mV, vs drift %.2f mV, envelope %.3f %%/ms"
-              % (count, current * 1e9, measured * 1e9, resistance / 1e3,
-                 offset * 1e3, vs_drift * 1e3, envelope), flush=True)
+        offset, vs_drift, offset_drift, envelope = reading.drift()
+        print("trial %d: set %.1f nA, measured %.1f nA, rneg %.1f kOhm, offset %.2f mV, "
+              "vs drift %.2f mV, offset drift %.2f mV, envelope %.3f %%/ms"
+              % (count, current * 1e9, reading.motional_current() * 1e9, resistance / 1e3,
+                 offset * 1e3, vs_drift * 1e3, offset_drift * 1e3, envelope), flush=True)
         excess = resistance - bench.rm
         if abs(excess) < TOLERANCE * bench.rm:
-            return current, count + 1
+            return current, state, count + 1, reading
+
+        # Refine a climb step after which the loss turned over
+        if below is None and last and resistance > last[1] and current / last[0] > FINE_FACTOR:
+            print("trial %d: rneg rose from %.1f kOhm, step halved" % (count, last[1] / 1e3),
+                  flush=True)
+            settled.pop()
+            current = math.sqrt(current * last[0])
+            continue
+        if below is None:
+            last = (current, resistance)
         # more negative resistance than Rm: the amplitude grows, the balance lies above
         if excess > 0:
             if side == 1 and below is not None:
@@ -205,8 +359,11 @@ def search(bench, start):
             if side == -1 and above is not None:
                 above[1] *= 0.5
             below, side = [current, excess], -1
-        if above is None or below is None:
-            current = current * (STEP_FACTOR if excess > 0 else 1 / STEP_FACTOR)
+        if below is None:
+            current *= CLIMB_FACTOR
+            continue
+        if above is None:
+            current /= CLIMB_FACTOR
             continue
         (x0, y0), (x1, y1) = above, below
         current = x1 - y1 * (x1 - x0) / (y1 - y0)
@@ -215,26 +372,94 @@ def search(bench, start):
     raise spice.SimulationError("no balance after %d trials" % MAX_TRIALS)
 
 
-def figures(bench, current, trials):
-    reading = bench.trial(current, cycles=MEASURE_CYCLES, name="final", step=MAX_STEP_S,
-                          settle=FINAL_SETTLE_S)
+def impedance_deck(bench, vbat, vgdc, frequency):
+    """.ac of the crystal's pins at the settled bias, with vgdc held and the macro laid flat."""
+    lines = ["impedance at the settled bias"] + bench.includes(top=False) + [
+        "vbat_source vbat 0 dc %g" % vbat,
+        "vpd_source pd 0 dc 0",
+        "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
+        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core",
+        "xout xi vsrep vreg 0 ib_out clk out_stage",
+        "cclk clk 0 {cload_clk}",
+        "vhold vgdc 0 dc %.6f" % vgdc,
+        "vtest xi xo dc 0 ac 1",
+        "cshunt xi xo {xtal_c0}",
+        "cpad_xi xi 0 {xtal_cpad}",
+        "cpad_xo xo 0 {xtal_cpad}",
+        spice.SHUNT,
+        ".control",
+        "set num_threads=1",
+        "op",
+        'echo "vreg_v = $&v(vreg)"',
+        "let ibias = 1e9 * @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]",
+        'echo "ibias_na = $&ibias"',
+        "ac lin 1 %.6f %.6f" % (frequency, frequency),
+        "let z = v(xi, xo) / (-i(vtest))",
+        "let reactance = imag(z)",
+        'echo "reactance = $&reactance"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def oscillation_frequency(lm, cm, reactance, guess):
+    """Solve w Lm - 1/(w Cm) = -X for the frequency at which the loop's phase closes."""
+    omega = 2 * math.pi * guess
+    for _ in range(5):
+        omega = math.sqrt((1 - reactance * omega * cm) / (lm * cm))
+    return omega / (2 * math.pi)
+
+
+def ac_frequency(bench, vbat, vgdc, name):
+    """Frequency from the .ac impedance at vgdc through the pulling equation."""
+    log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency), bench.folder, name)
+    transient.require_live(spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na"), name)
+    reactance = spice.log_value(log, "reactance")
+    return oscillation_frequency(bench.lm, bench.cm, reactance, bench.frequency), reactance
+
+
+def final(bench, state, current):
+    """The measured window at FINAL_STEP_S, restarted until vs and the offset hold still."""
+    cycles = FINAL_SKIP_CYCLES + MEASURE_CYCLES
+    for attempt in range(FINAL_RUNS):
+        reading = bench.run(state, current, cycles, "final_%d" % attempt, step=FINAL_STEP_S,
+                            skip=FINAL_SKIP_CYCLES)
+        offset, vs_drift, offset_drift, envelope = reading.drift()
+        print("final %d: vs drift %.3f mV, offset drift %.3f mV, envelope %.3f %%/ms"
+              % (attempt, vs_drift * 1e3, offset_drift * 1e3, envelope), flush=True)
+        if max(abs(vs_drift), abs(offset_drift)) < FINAL_SETTLED_V:
+            return reading
+        remaining = reading.remaining()
+        state = reading.state(remaining)
+    raise spice.SimulationError("the final window did not settle in %d runs (vs drift %.2f mV, "
+                                "offset drift %.2f mV)" % (FINAL_RUNS, vs_drift * 1e3, offset_drift * 1e3))
+
+
+def figures(bench, reading, trials):
     time, table, edges = reading.time, reading.table, reading.edges
-    offset, vs_drift, envelope = reading.drift()
+    offset, vs_drift, offset_drift, envelope = reading.drift()
     vreg = reading.mean("v(xtop.vreg)")
     clk = table["v(clk)"]
+    inside = measure.window(time, edges)
+    raw = reading.edge_table
+    late = raw["time"] >= edges[0]
     result = {
         "ibat_na": -reading.mean("i(vbat_source)") * 1e9,
-        "freq_hz": 1.0 / measure.period(edges, MEASURE_CYCLES - 2),
+        "freq_hz": reading.frequency(),
         "gate_swing_mv": measure.peak_to_peak(time, table["v(xi)"], edges) * 1e3,
-        "duty_pct": measure.duty(time, clk, 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
-        "out_swing_pct": (clk.max() - clk.min()) / vreg * 100,
+        "duty_pct": measure.duty(time[inside], clk[inside], 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
+        "out_swing_pct": (clk[inside].max() - clk[inside].min()) / vreg * 100,
+        "clk_edge_ns": measure.edge_time(raw["time"][late], raw["v(clk)"][late],
+                                         clk[inside].min(), clk[inside].max()) * 1e9,
         "mirror_vsd_mv": (vreg - reading.mean("v(xtop.vs)")) * 1e3,
         "amp_ok_level": reading.mean("v(xtop.amp_ok)") / vreg,
         "vreg_v": vreg,
-        "motional_na": reading.motional_current() * 1e9,
-        "rneg_settled_kohm": reading.negative_resistance() / 1e3,
+        "motional_na": reading.motional_current(edges) * 1e9,
+        "rneg_settled_kohm": reading.negative_resistance(edges) / 1e3,
         "offset_mv": offset * 1e3,
-        "vs_drift_mv": vs_drift * 1e3,
+        "vs_drift_mv": abs(vs_drift) * 1e3,
+        "offset_drift_mv": abs(offset_drift) * 1e3,
         "envelope_drift_pct_per_ms": abs(envelope),
         "trials": trials,
     }
@@ -246,12 +471,21 @@ def main(argv):
     if not levels:
         print("usage: python3 -m pacexo.steady LEVEL.sp ...", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", "build/steady")
-    bench = Bench(levels, folder)
+    bench = Bench(levels, os.environ.get("SIGNOFF_DIR", "build/steady"))
     try:
-        bench.check_live()
-        current, trials = search(bench, bench.estimate())
-        result = figures(bench, current, trials)
+        state = bench.operating_point()
+        current, state, trials, _ = search(bench, state, balance_guess())
+        print("balance at %.1f nA after %d trials and %d runs" % (current * 1e9, trials, bench.counted),
+              flush=True)
+        reading = final(bench, state, current)
+        result = figures(bench, reading, trials)
+        vgdc = reading.mean("v(xtop.vgdc)")
+        predicted, _ = ac_frequency(bench, corner_value("vdd"), vgdc, "impedance")
+        result["freq_ac_hz"] = predicted
+        lag = (2 * math.pi * result["freq_hz"] * FINAL_STEP_S) ** 2 / 12 * 1e6
+        print("frequency: %.3f Hz from the motional current at a %g ns step (where the "
+              "trapezoidal rule runs %.0f ppm slow), %.3f Hz from the .ac impedance at vgdc %.4f V"
+              % (result["freq_hz"], FINAL_STEP_S * 1e9, lag, predicted, vgdc), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print("steady failed: %s" % error, file=sys.stderr)
         return 1

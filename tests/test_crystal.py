@@ -9,6 +9,7 @@ from pacexo import measure, spice, steady
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RM, LM, CM = 80e3, 3.93e3, 6.0e-15
+PUMP_CYCLES = 3
 
 
 def test_ring_down(tmp_path):
@@ -16,7 +17,7 @@ def test_ring_down(tmp_path):
     deck = "\n".join([
         "crystal ring-down",
         ".param xtal_rm=%g xtal_lm=%g xtal_cm=%g xtal_c0=1.5e-12 xtal_cpad=1e-12" % (RM, LM, CM),
-        ".param pump_v=10 pump_f=%g pump_cycles=%d pump_delay=0" % (frequency, steady.PUMP_CYCLES),
+        ".param pump_v=10 pump_f=%g pump_cycles=%d pump_delay=0" % (frequency, PUMP_CYCLES),
         ".include %s" % (ROOT / "benches" / "crystal.inc"),
         "cload_xi xi 0 6p",
         "cload_xo xo 0 6p",
@@ -24,7 +25,7 @@ def test_ring_down(tmp_path):
         "rleak_xo xo 0 1e13",
         spice.SHUNT,
         ".option method=trap reltol=1e-4",
-        ".tran %g 6m 0 %g" % (steady.MAX_STEP_S, steady.MAX_STEP_S),
+        ".tran %g 6m 0 %g" % (steady.FINAL_STEP_S, steady.FINAL_STEP_S),
         ".control",
         "run",
         "set wr_singlescale",
