@@ -21,7 +21,7 @@ def period(bench, state, current, ripple, step, name):
     """Least-squares period of the motional current's zero crossings after the restart."""
     reading = bench.run(state, current, steady.SKIP_CYCLES + WINDOW_CYCLES + 1, name,
                         battery=battery(ripple), step=step)
-    return measure.period(reading.edges, WINDOW_CYCLES)
+    return measure.period(reading.edges, WINDOW_CYCLES), reading
 
 
 def change_ppm(quiet, rippled):
@@ -56,11 +56,14 @@ def main(argv):
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)
-            quiet = period(bench, state, current, 0.0, step, "quiet_" + tag)
-            rippled = period(bench, state, current, ripple, step, "ripple_" + tag)
+            quiet, still = period(bench, state, current, 0.0, step, "quiet_" + tag)
+            rippled, shaken = period(bench, state, current, ripple, step, "ripple_" + tag)
             changes.append(change_ppm(quiet, rippled))
-            print("step %g ns: quiet %.4f Hz, period change %.4f ppm"
-                  % (step * 1e9, 1 / quiet, changes[-1]), flush=True)
+            shifts = [(shaken.mean(node) - still.mean(node)) * 1e3
+                      for node in ("v(xtop.vreg)", "v(xtop.vs)", "v(xtop.vgdc)")]
+            print("step %g ns: quiet %.4f Hz, period change %.4f ppm; the ripple moves vreg by "
+                  "%+.3f mV, vs by %+.3f mV, vgdc by %+.3f mV"
+                  % ((step * 1e9, 1 / quiet, changes[-1]) + tuple(shifts)), flush=True)
     except (spice.SimulationError, measure.MeasureError) as error:
         print("ripple failed: %s" % error, file=sys.stderr)
         return 1

@@ -19,6 +19,9 @@ FIT_WINDOWS = 8
 READ_CYCLES = 20             # negative resistance over the last cycles of a run
 SEARCH_SETTLED_V = 2e-3
 SEARCH_DRIFT_V = 1.5e-3
+# A fit whose slow mode nears the ratio limit can ask for a step of 40 mV or more, and a
+# restart that far out threw the loop off at tt_3v3_27c, so each restart moves at most this.
+MAX_SHIFT_V = 15e-3
 SETTLE_RUNS = 8
 MAX_TRIALS = 12
 TOLERANCE = 0.05
@@ -36,12 +39,14 @@ FINAL_RUNS = 3
 LOAD_CAP_F = 6.1e-12
 MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motional current over gx
 
-# Balance found by this search at each corner with --samples 0; the climb of every run and
-# mismatch sample starts at START_FRACTION of it
+# Balance found by this search at each corner with --samples 0 (225.2, 192.0 and 465.9 nA);
+# every run and mismatch sample climbs from START_FRACTION of it.  ff_3v6_70c has no balance
+# on the branch where the loop regulates (rneg bottoms out near 115 kOhm at 324 nA), so its
+# entry is the balance that a start-up reaches after the bias leaves that branch.
 BALANCE_A = {
     "tt_3v3_27c": 225e-9,
-    "ss_1v8_0c": 191e-9,
-    "ff_3v6_70c": 300e-9,
+    "ss_1v8_0c": 192e-9,
+    "ff_3v6_70c": 466e-9,
 }
 
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
@@ -169,6 +174,8 @@ class Bench:
     def deck(self, state, current, cycles, battery, step):
         # half a cycle spare, since the trapezoidal rule runs slow at the search step
         stop = (cycles + 0.5) / self.frequency
+        # The .ic restores a state of the circuit's own transient; the free operating point
+        # was checked live in operating_point()
         lines = ["steady run"] + self.circuit(battery) + [
             state.ic(current),
             ".tran %g %g 0 %g" % (step, stop, step),
@@ -284,9 +291,12 @@ class Reading:
         peak = np.nonzero(window)[0][np.argmax(self.table["i(vmot)"][window])]
         amplitude = self.motional_current(edges)
         means, deviations = {}, {}
+        # Scale the step so that no node moves by more than MAX_SHIFT_V
+        largest = max(abs(remaining[node]) for node in STATE_NODES)
+        scale = min(1.0, MAX_SHIFT_V / largest) if largest > 0 else 1.0
         for node in STATE_NODES:
             mean = self.mean(node, edges)
-            means[node] = mean + remaining[node]
+            means[node] = mean + scale * remaining[node]
             deviations[node] = (self.table[node][peak] - mean) / amplitude
         for node in CRYSTAL_NODES:
             means[node] = 0.0
@@ -318,13 +328,14 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
     A start-up grows slowly enough for the bias to follow it.  Where a step of the climb reads
     more negative resistance than the trial below it, the bias may have left its branch only
     because the step was large, so the step is halved from the lower trial until it is under
-    FINE_FACTOR; a rise that stays is taken as the end of the branch.
+    FINE_FACTOR; a rise that stays is taken as the end of the branch, once.
     """
     above, below = None, None        # [current, excess] with excess > 0 and < 0
     side = 0
     current = start * (START_FRACTION if climb else 1.0)
     settled = []                     # (current, state)
     last = None                      # (current, rneg) of the last trial kept on the climb
+    folded = False
     for count in range(MAX_TRIALS):
         if settled:
             state = min(settled, key=lambda item: abs(math.log(item[0] / current)))[1]
@@ -342,12 +353,16 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
             return current, state, count + 1, reading
 
         # Refine a climb step after which the loss turned over
-        if below is None and last and resistance > last[1] and current / last[0] > FINE_FACTOR:
-            print("trial %d: rneg rose from %.1f kOhm, step halved" % (count, last[1] / 1e3),
-                  flush=True)
-            settled.pop()
-            current = math.sqrt(current * last[0])
-            continue
+        if below is None and last and resistance > last[1] and not folded:
+            if current / last[0] > FINE_FACTOR:
+                print("trial %d: rneg rose from %.1f kOhm, step halved" % (count, last[1] / 1e3),
+                      flush=True)
+                settled.pop()
+                current = math.sqrt(current * last[0])
+                continue
+            print("trial %d: rneg still rises, so the bias branch ends below %.1f nA"
+                  % (count, current * 1e9), flush=True)
+            folded = True
         if below is None:
             last = (current, resistance)
         # more negative resistance than Rm: the amplitude grows, the balance lies above
