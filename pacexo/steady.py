@@ -244,11 +244,10 @@ class Reading:
     """Figures of one recorded run, over whole cycles of the motional current."""
 
     def __init__(self, table, cycles, skip, edge_table=None):
-        self.full = table
         self.edge_table = edge_table
         time = table["time"]
         edges = measure.crossings(time, table["i(vmot)"], 0.0, True)
-        # the record starts at a peak of the current, so its first crossing opens cycle one
+        # Drop the cycles that follow the restart
         edges = measure.check_train(edges[skip:], cycles - skip - 1)
         self.edges = edges
         self.time = time
