@@ -10,6 +10,8 @@ import numpy as np
 from pacexo import measure, spice, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COUNTER_CELLS = ROOT / "spice" / "counter_cells.sp"
 
 # Search trials
 SEARCH_STEP_S = 250e-9
@@ -62,7 +64,10 @@ OPTION_SETS = (
 STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
-           "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "i(vbat_source)", "v(im)", "v(vc)"]
+           "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
+           "v(im)", "v(vc)"]
+FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
+FLOP_CYCLES = 10
 
 
 def corner_value(name):
@@ -450,6 +455,50 @@ def final(bench, state, current):
                                 "offset drift %.2f mV)" % (FINAL_RUNS, vs_drift * 1e3, offset_drift * 1e3))
 
 
+def pwl(time, value):
+    points = ["%.6e %.6f" % pair for pair in zip(time, value)]
+    return "pwl(\n+ " + "\n+ ".join(" ".join(points[index:index + 8])
+                                     for index in range(0, len(points), 8)) + ")"
+
+
+def flop_current(bench, reading):
+    """Supply current of the counter's first flip-flop on the recorded clk.
+
+    In the macro's own transient the flip-flop stops ngspice with 'timestep too small' at xi,
+    both from its CLK pin on clk and from its current on vreg, so it runs in a deck of its
+    own on the last cycles of the final window, with vreg, amp_ok and rst_n at their means.
+    Its CLK pin is a few fF beside the 50 fF of {cload_clk}, and its current is added to the
+    battery's, which the linear regulator passes through.
+    """
+    raw, edges = reading.edge_table, reading.edges
+    begin = edges[-FLOP_CYCLES - FLOP_SKIP_CYCLES - 1]
+    late = raw["time"] > begin
+    time = np.concatenate(([0.0], raw["time"][late] - begin))
+    clk = np.concatenate(([np.interp(begin, raw["time"], raw["v(clk)"])], raw["v(clk)"][late]))
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    levels = {node: reading.mean(node) for node in ("v(xtop.vreg)", "v(xtop.amp_ok)", "v(xtop.rst_n)")}
+    lines = ["counter flip-flop on the recorded clk", ".include %s" % bench.header,
+             ".include %s" % stdcells, ".include %s" % COUNTER_CELLS,
+             "vclk clk 0 %s" % pwl(time, clk),
+             "vrail rail 0 dc %.6f" % levels["v(xtop.vreg)"],
+             "vsense rail vreg dc 0",
+             "vamp_ok amp_ok 0 dc %.6f" % levels["v(xtop.amp_ok)"],
+             "vrst_n rst_n 0 dc %.6f" % levels["v(xtop.rst_n)"],
+             "xcells clk amp_ok rst_n vreg 0 counter_cells",
+             ".option method=gear reltol=1e-4",
+             ".tran 1n %g 0 50n" % time[-1],
+             ".control", "set num_threads=1", "save i(vsense) v(xcells.q1)", "run",
+             "meas tran flop_a avg i(vsense) from=%g to=%g" % (edges[-FLOP_CYCLES - 1] - begin, edges[-1] - begin),
+             "meas tran flop_q avg v(xcells.q1) from=%g to=%g" % (edges[-FLOP_CYCLES - 1] - begin, edges[-1] - begin),
+             'echo "flop_current = $&flop_a"', 'echo "flop_level = $&flop_q"',
+             ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", bench.folder, "flop")
+    current, level = spice.log_value(log, "flop_current"), spice.log_value(log, "flop_level")
+    print("counter flip-flop: %.2f nA from vreg, Q at %.3f V with amp_ok at %.3f V and rst_n at %.3f V"
+          % (current * 1e9, level, levels["v(xtop.amp_ok)"], levels["v(xtop.rst_n)"]), flush=True)
+    return abs(current)
+
+
 def figures(bench, reading, trials):
     time, table, edges = reading.time, reading.table, reading.edges
     offset, vs_drift, offset_drift, envelope = reading.drift()
@@ -458,8 +507,12 @@ def figures(bench, reading, trials):
     inside = measure.window(time, edges)
     raw = reading.edge_table
     late = raw["time"] >= edges[0]
+    macro = -reading.mean("i(vbat_source)")
+    flop = flop_current(bench, reading)
     result = {
-        "ibat_na": -reading.mean("i(vbat_source)") * 1e9,
+        "ibat_na": (macro + flop) * 1e9,
+        "ibat_macro_na": macro * 1e9,
+        "flop_na": flop * 1e9,
         "freq_hz": reading.frequency(),
         "gate_swing_mv": measure.peak_to_peak(time, table["v(xi)"], edges) * 1e3,
         "duty_pct": measure.duty(time[inside], clk[inside], 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
