@@ -514,6 +514,8 @@ def figures(bench, reading, trials):
         "ibat_macro_na": macro * 1e9,
         "flop_na": flop * 1e9,
         "freq_hz": reading.frequency(),
+        "freq_xi_hz": 1.0 / measure.period(measure.mean_crossings(time[inside], table["v(xi)"][inside]),
+                                           MEASURE_CYCLES - 4),
         "gate_swing_mv": measure.peak_to_peak(time, table["v(xi)"], edges) * 1e3,
         "duty_pct": measure.duty(time[inside], clk[inside], 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
         "out_swing_pct": (clk[inside].max() - clk[inside].min()) / vreg * 100,
