@@ -14,6 +14,7 @@ def main(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     if os.path.isfile(properties):
         view.load_layer_props(properties)

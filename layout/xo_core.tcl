@@ -153,12 +153,18 @@ for {set r 0} {$r < $count} {incr r} {
       continue
     }
     lappend parameters nf 1 guard 1
+    # a narrow device's own drain and source vias crowd its gate contacts: draw them outside
+    set strip strip
+    if {[dict get $parameters w] < 0.25} {
+      lappend parameters viasrc 0 viadrn 0
+      set strip narrow
+    }
     set x [expr {[place $inst $generator $parameters $x $y] + $gap}]
     lassign $::origin($inst) ox oy
     lassign $::fixed($inst) fx0 fy0 fx1 fy1
     lassign $nets drain gate source bulk
-    lappend taps [list $r $drain up strip {*}[term $inst D] $ox]
-    lappend taps [list $r $source up strip {*}[term $inst S] $ox]
+    lappend taps [list $r $drain up $strip {*}[term $inst D] $ox]
+    lappend taps [list $r $source up $strip {*}[term $inst S] $ox]
     lappend taps [list $r $gate down gate {*}[term $inst G]]
     lappend taps [list $r $bulk down ring [expr {$ox + $fx0}] [expr {$oy + $fy0}]]
     set height [expr {max($height, $fy1 - $fy0)}]
@@ -197,11 +203,12 @@ foreach tap $taps {
   lassign $tap r net side kind tx ty center
   set ty_track $track($r,$net,$side)
   switch $kind {
-    strip {
-      # widen the contact strip outwards: narrow devices fall short of the metal areas
+    strip - narrow {
+      # widen the contact strip outwards: small devices fall short of the metal areas
       set out [expr {$tx < $center ? -1.0 : 1.0}]
       rect metal1 [expr {min($tx, $tx + 0.25 * $out)}] [expr {$ty - 0.3}] \
           [expr {max($tx, $tx + 0.25 * $out)}] [expr {$ty + 0.3}]
+      if {$kind eq "narrow"} { square via1 [expr {$tx + 0.1 * $out}] $ty 0.3 0.3 }
       rect metal2 [expr {min($tx - 0.05 * $out, $tx + 0.7 * $out)}] [expr {$ty - 0.15}] \
           [expr {max($tx - 0.05 * $out, $tx + 0.7 * $out)}] [expr {$ty + 0.15}]
       square via2 $tx $ty 0.2 0.3
