@@ -12,7 +12,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 
-.PHONY: all netlist sim test signoff ci clean
+.PHONY: all netlist sim test signoff ci clean startup-long clk-crowbar
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -36,6 +36,17 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# Long start-up from a small swing, outside CI (about 25 minutes at ff), e.g.
+# make startup-long CORNER=ff_3v6_70c
+startup-long: netlist
+	signoff sim benches/design.toml startup_long --corner $(CORNER) --samples 0 \
+	  --out build/design/startup_long_$(CORNER)
+
+# Clock-pin crowbar of the counter's first flip-flop against the clock edge, outside CI
+clk-crowbar: netlist
+	signoff sim benches/design.toml clk_crowbar --corner $(CORNER) --samples 0 \
+	  --out build/design/clk_crowbar_$(CORNER)
 
 # Build, test and sign off every configuration, then print what is still open
 ci: netlist test
