@@ -75,7 +75,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l42 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 20 630 0 1 {name=l43 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 20 600 0 1 {name=l44 sig_type=std_logic lab=vreg}
 T {core leg self-cascode second unit} 90 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M7R l=6.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M7R l=8.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l45 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 420 630 0 1 {name=l47 sig_type=std_logic lab=n7r}
