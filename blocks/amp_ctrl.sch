@@ -80,7 +80,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l45 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 420 630 0 1 {name=l47 sig_type=std_logic lab=n7r}
 C {lab_pin.sym} 420 600 0 1 {name=l48 sig_type=std_logic lab=vreg}
-T {replica feed; its W/L sets the clock duty, W of 0.3 um as narrow devices drift over corners} 490 560 0 0 0.2 0.2 {}
+T {replica feed; W/L sets the clock duty, 0.3 um wide because 0.15 um devices drift over corners} 490 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M8R l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l49 sig_type=std_logic lab=n7r}
 C {lab_pin.sym} 780 600 0 0 {name=l50 sig_type=std_logic lab=dm}
