@@ -17,7 +17,7 @@ CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 CORE_LEAVES := $(patsubst %,build/spice/%.spice,pierce_core amp_ctrl lpf_buffer)
 
-.PHONY: all netlist layout picture sim test signoff ci clean
+.PHONY: all netlist layout picture sim test signoff ci clean startup-long clk-crowbar
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -59,6 +59,17 @@ test:
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# Long start-up from a small swing, outside CI (about 25 minutes at ff), e.g.
+# make startup-long CORNER=ff_3v6_70c
+startup-long: netlist
+	signoff sim benches/design.toml startup_long --corner $(CORNER) --samples 0 \
+	  --out build/design/startup_long_$(CORNER)
+
+# Clock-pin crowbar of the counter's first flip-flop against the clock edge, outside CI
+clk-crowbar: netlist
+	signoff sim benches/design.toml clk_crowbar --corner $(CORNER) --samples 0 \
+	  --out build/design/clk_crowbar_$(CORNER)
 
 # Build, test and sign off every configuration, then print what is still open
 ci: netlist layout test
