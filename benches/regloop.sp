@@ -10,8 +10,8 @@ vpd pdr 0 dc 0
 rpd pdr pd 1k
 
 * one copy of the regulator, run at the light and then the heavy load
-xctl1 vbat 0 pd vreg1 vbn1 ok1 pdn1 pdbn1 vclamp1 vlow1 vcp1 boost1 rst1 pd_ctrl
-xref1 vbat 0 pdn1 pdbn1 vclamp1 vcp1 vclamp1 boost1 vbn1 vbp1 ok1 ia1 ib1 ic1 id1 ie1 if1 ptat_ref
+xctl1 vbat 0 pd vreg1 vbn1 vbp1 ok1 pdn1 pdbn1 vclamp1 vlow1 vcp1 boost1 rst1 pd_ctrl
+xref1 vbat 0 pdn1 pdbn1 vclamp1 vcp1 vclamp1 boost1 vlow1 vbn1 vbp1 ok1 ia1 ib1 ic1 id1 ie1 if1 ptat_ref
 xvr1 vbat 0 vbp1 vcp1 vref1 vref
 xamp1 vbat 0 vbp1 vcp1 vclamp1 vref1 fbb1 vreg1 pg1 reg_amp
 xpass1 vbat 0 pg1 ok1 vbn1 vlow1 vreg1 fba1 reg_pass
@@ -29,6 +29,7 @@ xd1 id1 id1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xe1 ie1 ie1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xf1 if1 if1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
+* ngspice finds the live operating point at ss only with the 10 TOhm shunt
 .include shunt.inc
 
 .control

@@ -4,16 +4,34 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -600 0 0 0 {name=p0 lab=vbat}
+C {iopin.sym} -600 40 0 0 {name=p1 lab=vss}
+C {ipin.sym} -600 80 0 0 {name=p2 lab=pd_n}
+C {ipin.sym} -600 120 0 0 {name=p3 lab=pdb_n}
+C {ipin.sym} -600 160 0 0 {name=p4 lab=vclamp}
+C {iopin.sym} -600 200 0 0 {name=p5 lab=vcp}
+C {ipin.sym} -600 240 0 0 {name=p6 lab=vcn}
+C {ipin.sym} -600 280 0 0 {name=p7 lab=boost}
+C {ipin.sym} -600 320 0 0 {name=p8 lab=vlow}
+C {opin.sym} -600 360 0 0 {name=p9 lab=vbn}
+C {opin.sym} -600 400 0 0 {name=p10 lab=vbp}
+C {opin.sym} -600 440 0 0 {name=p11 lab=bias_ok}
+C {opin.sym} -600 480 0 0 {name=p12 lab=ib_trickle}
+C {opin.sym} -600 520 0 0 {name=p13 lab=ib_boost}
+C {opin.sym} -600 560 0 0 {name=p14 lab=ib_ampok}
+C {opin.sym} -600 600 0 0 {name=p15 lab=ib_buf}
+C {opin.sym} -600 640 0 0 {name=p16 lab=ib_bufboost}
+C {opin.sym} -600 680 0 0 {name=p17 lab=ib_out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M3 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l0 lab=p3}
+C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=vbat}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vbat}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=p3}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vbat}
 T {2.5 nA, long for mirror match} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MC3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l4 lab=vbn}
+C {lab_pin.sym} 420 -30 0 1 {name=l4 lab=p3}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=vcp}
-C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=p3}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=vbn}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=p3}
 T {cascode, wide for low VSG at 1.8 V} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -29,15 +47,15 @@ C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=vss}
 T {unit, weak inversion at 2.5 nA} 1260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M4 l=10u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l16 lab=p4}
+C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=vbat}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=vbp}
-C {lab_pin.sym} 1620 -30 0 1 {name=l18 lab=vbat}
+C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=p4}
 C {lab_pin.sym} 1620 0 0 1 {name=l19 lab=vbat}
 T {matches M3} 1660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MC4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l20 lab=vbp}
+C {lab_pin.sym} 2020 -30 0 1 {name=l20 lab=p4}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=vcp}
-C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=p4}
+C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 2020 0 0 1 {name=l23 lab=p4}
 T {matches M3C} 2060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -135,9 +153,9 @@ C {lab_pin.sym} 0 870 0 0 {name=l78 lab=r9}
 C {lab_pin.sym} 0 930 0 0 {name=l79 lab=vss}
 T {same as above} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 1 {name=l80 lab=su}
+C {lab_pin.sym} 420 870 0 1 {name=l80 lab=vclamp}
 C {lab_pin.sym} 380 900 0 0 {name=l81 lab=pdb_n}
-C {lab_pin.sym} 420 870 0 1 {name=l82 lab=vclamp}
+C {lab_pin.sym} 420 930 0 1 {name=l82 lab=su}
 C {lab_pin.sym} 420 900 0 1 {name=l83 lab=vclamp}
 T {precharges su to vclamp in power-down: a full kick at 1.8 V} 460 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CSU model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
@@ -150,176 +168,291 @@ C {lab_pin.sym} 1180 900 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 1220 930 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l89 lab=vss}
 T {core copy, turns start-up off} 1260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MSC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l90 lab=vbp}
-C {lab_pin.sym} 1580 900 0 0 {name=l91 lab=vcn}
-C {lab_pin.sym} 1620 930 0 1 {name=l92 lab=s1}
-C {lab_pin.sym} 1620 900 0 1 {name=l93 lab=vss}
-T {cascode for 3.6 V} 1660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MSE l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l94 lab=s1}
-C {lab_pin.sym} 1980 900 0 0 {name=l95 lab=pdb_n}
-C {lab_pin.sym} 2020 930 0 1 {name=l96 lab=s2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MSA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l90 lab=vclamp}
+C {lab_pin.sym} 1580 900 0 0 {name=l91 lab=vclamp}
+C {lab_pin.sym} 1620 930 0 1 {name=l92 lab=su}
+C {lab_pin.sym} 1620 900 0 1 {name=l93 lab=vclamp}
+T {off-state leakage arms the start-up in DC, far below the MSK copy} 1660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MSC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l94 lab=vbp}
+C {lab_pin.sym} 1980 900 0 0 {name=l95 lab=vcn}
+C {lab_pin.sym} 2020 930 0 1 {name=l96 lab=s1}
 C {lab_pin.sym} 2020 900 0 1 {name=l97 lab=vss}
-T {no start-up in power-down} 2060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MSU l=50u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l98 lab=s2}
-C {lab_pin.sym} 2380 900 0 0 {name=l99 lab=su}
-C {lab_pin.sym} 2420 930 0 1 {name=l100 lab=vss}
+T {cascode for 3.6 V} 2060 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MSE l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l98 lab=s1}
+C {lab_pin.sym} 2380 900 0 0 {name=l99 lab=pdb_n}
+C {lab_pin.sym} 2420 930 0 1 {name=l100 lab=s2}
 C {lab_pin.sym} 2420 900 0 1 {name=l101 lab=vss}
-T {weak start-up pull on vbp, limits the kick} 2460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l102 lab=vbn}
-C {lab_pin.sym} 2780 900 0 0 {name=l103 lab=pd_n}
-C {lab_pin.sym} 2820 930 0 1 {name=l104 lab=vss}
+T {no start-up in power-down; weak, so s1 and s2 share charge slowly at release} 2460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MSU l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 1 {name=l102 lab=s2}
+C {lab_pin.sym} 2780 900 0 0 {name=l103 lab=su}
+C {lab_pin.sym} 2820 930 0 1 {name=l104 lab=m1}
 C {lab_pin.sym} 2820 900 0 1 {name=l105 lab=vss}
-T {stops the core} 2860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MOK l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l106 lab=bias_ok}
-C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=vbp}
-C {lab_pin.sym} 20 1170 0 1 {name=l108 lab=vbat}
-C {lab_pin.sym} 20 1200 0 1 {name=l109 lab=vbat}
-T {0.5 nA, lifts bias_ok} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 1 {name=l110 lab=o1}
-C {lab_pin.sym} 380 1200 0 0 {name=l111 lab=vbp}
-C {lab_pin.sym} 420 1170 0 1 {name=l112 lab=vbat}
-C {lab_pin.sym} 420 1200 0 1 {name=l113 lab=vbat}
-T {0.5 nA} 460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MTC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 1 {name=l114 lab=ib_trickle}
-C {lab_pin.sym} 780 1200 0 0 {name=l115 lab=vcp}
-C {lab_pin.sym} 820 1170 0 1 {name=l116 lab=o1}
-C {lab_pin.sym} 820 1200 0 1 {name=l117 lab=o1}
-T {cascode} 860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MA l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l118 lab=o2}
-C {lab_pin.sym} 1180 1200 0 0 {name=l119 lab=vbp}
-C {lab_pin.sym} 1220 1170 0 1 {name=l120 lab=vbat}
-C {lab_pin.sym} 1220 1200 0 1 {name=l121 lab=vbat}
-T {1 nA} 1260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1230 0 1 {name=l122 lab=ib_ampok}
-C {lab_pin.sym} 1580 1200 0 0 {name=l123 lab=vcp}
-C {lab_pin.sym} 1620 1170 0 1 {name=l124 lab=o2}
-C {lab_pin.sym} 1620 1200 0 1 {name=l125 lab=o2}
-T {cascode} 1660 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=MB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1230 0 1 {name=l126 lab=o3}
-C {lab_pin.sym} 1980 1200 0 0 {name=l127 lab=vbp}
-C {lab_pin.sym} 2020 1170 0 1 {name=l128 lab=vbat}
-C {lab_pin.sym} 2020 1200 0 1 {name=l129 lab=vbat}
-T {2 nA} 2060 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1200 0 0 {name=MBC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1230 0 1 {name=l130 lab=ib_buf}
-C {lab_pin.sym} 2380 1200 0 0 {name=l131 lab=vcp}
-C {lab_pin.sym} 2420 1170 0 1 {name=l132 lab=o3}
-C {lab_pin.sym} 2420 1200 0 1 {name=l133 lab=o3}
-T {cascode} 2460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=MO l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1230 0 1 {name=l134 lab=o4}
-C {lab_pin.sym} 2780 1200 0 0 {name=l135 lab=vbp}
-C {lab_pin.sym} 2820 1170 0 1 {name=l136 lab=vbat}
-C {lab_pin.sym} 2820 1200 0 1 {name=l137 lab=vbat}
-T {1 nA} 2860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MOC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l138 lab=ib_out}
-C {lab_pin.sym} -20 1500 0 0 {name=l139 lab=vcp}
-C {lab_pin.sym} 20 1470 0 1 {name=l140 lab=o4}
-C {lab_pin.sym} 20 1500 0 1 {name=l141 lab=o4}
-T {cascode} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MKS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l142 lab=k1}
-C {lab_pin.sym} 380 1500 0 0 {name=l143 lab=vbn}
-C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=vss}
+T {start-up pull on vbp, 200 um with the series devices below} 2860 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MSL1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l106 lab=m1}
+C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=vcn}
+C {lab_pin.sym} 20 1230 0 1 {name=l108 lab=m2}
+C {lab_pin.sym} 20 1200 0 1 {name=l109 lab=vss}
+T {on while running, so the stack nodes have a path; limits the kick; ends on vlow, which it holds up while the reference is dead} 60 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSL2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l110 lab=m2}
+C {lab_pin.sym} 380 1200 0 0 {name=l111 lab=vcn}
+C {lab_pin.sym} 420 1230 0 1 {name=l112 lab=m3}
+C {lab_pin.sym} 420 1200 0 1 {name=l113 lab=vss}
+T {same as above} 460 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MSL3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l114 lab=m3}
+C {lab_pin.sym} 780 1200 0 0 {name=l115 lab=vcn}
+C {lab_pin.sym} 820 1230 0 1 {name=l116 lab=m4}
+C {lab_pin.sym} 820 1200 0 1 {name=l117 lab=vss}
+T {same as above} 860 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MSL4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l118 lab=m4}
+C {lab_pin.sym} 1180 1200 0 0 {name=l119 lab=vcn}
+C {lab_pin.sym} 1220 1230 0 1 {name=l120 lab=m5}
+C {lab_pin.sym} 1220 1200 0 1 {name=l121 lab=vss}
+T {same as above} 1260 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MSL5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l122 lab=m5}
+C {lab_pin.sym} 1580 1200 0 0 {name=l123 lab=vcn}
+C {lab_pin.sym} 1620 1230 0 1 {name=l124 lab=m6}
+C {lab_pin.sym} 1620 1200 0 1 {name=l125 lab=vss}
+T {same as above} 1660 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MSL6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l126 lab=m6}
+C {lab_pin.sym} 1980 1200 0 0 {name=l127 lab=vcn}
+C {lab_pin.sym} 2020 1230 0 1 {name=l128 lab=m7}
+C {lab_pin.sym} 2020 1200 0 1 {name=l129 lab=vss}
+T {same as above} 2060 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MSL7 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=l130 lab=m7}
+C {lab_pin.sym} 2380 1200 0 0 {name=l131 lab=vcn}
+C {lab_pin.sym} 2420 1230 0 1 {name=l132 lab=m8}
+C {lab_pin.sym} 2420 1200 0 1 {name=l133 lab=vss}
+T {same as above} 2460 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MSL8 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 1 {name=l134 lab=m8}
+C {lab_pin.sym} 2780 1200 0 0 {name=l135 lab=vcn}
+C {lab_pin.sym} 2820 1230 0 1 {name=l136 lab=m9}
+C {lab_pin.sym} 2820 1200 0 1 {name=l137 lab=vss}
+T {same as above} 2860 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSL9 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l138 lab=m9}
+C {lab_pin.sym} -20 1500 0 0 {name=l139 lab=vcn}
+C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=m10}
+C {lab_pin.sym} 20 1500 0 1 {name=l141 lab=vss}
+T {same as above} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSL10 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l142 lab=m10}
+C {lab_pin.sym} 380 1500 0 0 {name=l143 lab=vcn}
+C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=m11}
 C {lab_pin.sym} 420 1500 0 1 {name=l145 lab=vss}
-T {2.5 nA boost reference} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MKW l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l146 lab=k2}
-C {lab_pin.sym} 780 1500 0 0 {name=l147 lab=boost}
-C {lab_pin.sym} 820 1530 0 1 {name=l148 lab=k1}
+T {same as above} 460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MSL11 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l146 lab=m11}
+C {lab_pin.sym} 780 1500 0 0 {name=l147 lab=vcn}
+C {lab_pin.sym} 820 1530 0 1 {name=l148 lab=m12}
 C {lab_pin.sym} 820 1500 0 1 {name=l149 lab=vss}
-T {boost switch on vreg logic} 860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MKC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l150 lab=vbpb}
+T {same as above} 860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MSL12 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l150 lab=m12}
 C {lab_pin.sym} 1180 1500 0 0 {name=l151 lab=vcn}
-C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=k2}
+C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=m13}
 C {lab_pin.sym} 1220 1500 0 1 {name=l153 lab=vss}
-T {cascode for 3.6 V} 1260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MKD l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l154 lab=vbpb}
-C {lab_pin.sym} 1580 1500 0 0 {name=l155 lab=vbpb}
-C {lab_pin.sym} 1620 1470 0 1 {name=l156 lab=vbat}
-C {lab_pin.sym} 1620 1500 0 1 {name=l157 lab=vbat}
-T {boost mirror input, wide to track the outputs} 1660 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MK1 l=2u w=50u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1530 0 1 {name=l158 lab=q1}
-C {lab_pin.sym} 1980 1500 0 0 {name=l159 lab=vbpb}
-C {lab_pin.sym} 2020 1470 0 1 {name=l160 lab=vbat}
-C {lab_pin.sym} 2020 1500 0 1 {name=l161 lab=vbat}
-T {20 x, 50 nA} 2060 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1500 0 0 {name=MK1C l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1530 0 1 {name=l162 lab=ib_boost}
-C {lab_pin.sym} 2380 1500 0 0 {name=l163 lab=vcp}
-C {lab_pin.sym} 2420 1470 0 1 {name=l164 lab=q1}
-C {lab_pin.sym} 2420 1500 0 1 {name=l165 lab=q1}
-T {cascode} 2460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1500 0 0 {name=MK2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1530 0 1 {name=l166 lab=q2}
-C {lab_pin.sym} 2780 1500 0 0 {name=l167 lab=vbpb}
-C {lab_pin.sym} 2820 1470 0 1 {name=l168 lab=vbat}
-C {lab_pin.sym} 2820 1500 0 1 {name=l169 lab=vbat}
-T {8 x, 20 nA} 2860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MK2C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1830 0 1 {name=l170 lab=ib_bufboost}
-C {lab_pin.sym} -20 1800 0 0 {name=l171 lab=vcp}
-C {lab_pin.sym} 20 1770 0 1 {name=l172 lab=q2}
-C {lab_pin.sym} 20 1800 0 1 {name=l173 lab=q2}
-T {cascode} 60 1740 0 0 0.2 0.2 {}
-C {iopin.sym} -600 0 0 0 {name=p0 lab=vbat}
-C {iopin.sym} -600 40 0 0 {name=p1 lab=vss}
-C {ipin.sym} -600 80 0 0 {name=p2 lab=pd_n}
-C {ipin.sym} -600 120 0 0 {name=p3 lab=pdb_n}
-C {ipin.sym} -600 160 0 0 {name=p4 lab=vclamp}
-C {iopin.sym} -600 200 0 0 {name=p5 lab=vcp}
-C {ipin.sym} -600 240 0 0 {name=p6 lab=vcn}
-C {ipin.sym} -600 280 0 0 {name=p7 lab=boost}
-C {opin.sym} -600 320 0 0 {name=p8 lab=vbn}
-C {opin.sym} -600 360 0 0 {name=p9 lab=vbp}
-C {opin.sym} -600 400 0 0 {name=p10 lab=bias_ok}
-C {opin.sym} -600 440 0 0 {name=p11 lab=ib_trickle}
-C {opin.sym} -600 480 0 0 {name=p12 lab=ib_boost}
-C {opin.sym} -600 520 0 0 {name=p13 lab=ib_ampok}
-C {opin.sym} -600 560 0 0 {name=p14 lab=ib_buf}
-C {opin.sym} -600 600 0 0 {name=p15 lab=ib_bufboost}
-C {opin.sym} -600 640 0 0 {name=p16 lab=ib_out}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MSV1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l900 lab=vcp}
-C {lab_pin.sym} -20 2400 0 0 {name=l901 lab=su}
-C {lab_pin.sym} 20 2430 0 1 {name=l902 lab=sv1}
-C {lab_pin.sym} 20 2400 0 1 {name=l903 lab=vss}
-T {start-up pull on vcp, so the cascodes conduct before vcp has its bias; 40 um in four, limits it to about 1 uA at 3.6 V} 60 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MSV2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 1 {name=l904 lab=sv1}
-C {lab_pin.sym} 380 2400 0 0 {name=l905 lab=su}
-C {lab_pin.sym} 420 2430 0 1 {name=l906 lab=sv2}
-C {lab_pin.sym} 420 2400 0 1 {name=l907 lab=vss}
-T {same as above} 460 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MSV3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 1 {name=l908 lab=sv2}
-C {lab_pin.sym} 780 2400 0 0 {name=l909 lab=su}
-C {lab_pin.sym} 820 2430 0 1 {name=l910 lab=sv3}
-C {lab_pin.sym} 820 2400 0 1 {name=l911 lab=vss}
-T {same as above} 860 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MSV4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 1 {name=l912 lab=sv3}
-C {lab_pin.sym} 1180 2400 0 0 {name=l913 lab=su}
-C {lab_pin.sym} 1220 2430 0 1 {name=l914 lab=s3}
-C {lab_pin.sym} 1220 2400 0 1 {name=l915 lab=vss}
-T {same as above} 1260 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MSW l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 1 {name=l920 lab=s3}
-C {lab_pin.sym} 1580 2400 0 0 {name=l921 lab=pdb_n}
-C {lab_pin.sym} 1620 2430 0 1 {name=l922 lab=vss}
-C {lab_pin.sym} 1620 2400 0 1 {name=l923 lab=vss}
-T {no start-up in power-down} 1660 2340 0 0 0.2 0.2 {}
+T {same as above} 1260 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MSL13 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l154 lab=m13}
+C {lab_pin.sym} 1580 1500 0 0 {name=l155 lab=vcn}
+C {lab_pin.sym} 1620 1530 0 1 {name=l156 lab=m14}
+C {lab_pin.sym} 1620 1500 0 1 {name=l157 lab=vss}
+T {same as above} 1660 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MSL14 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l158 lab=m14}
+C {lab_pin.sym} 1980 1500 0 0 {name=l159 lab=vcn}
+C {lab_pin.sym} 2020 1530 0 1 {name=l160 lab=m15}
+C {lab_pin.sym} 2020 1500 0 1 {name=l161 lab=vss}
+T {same as above} 2060 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1500 0 0 {name=MSL15 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 1 {name=l162 lab=m15}
+C {lab_pin.sym} 2380 1500 0 0 {name=l163 lab=vcn}
+C {lab_pin.sym} 2420 1530 0 1 {name=l164 lab=m16}
+C {lab_pin.sym} 2420 1500 0 1 {name=l165 lab=vss}
+T {same as above} 2460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1500 0 0 {name=MSL16 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1470 0 1 {name=l166 lab=m16}
+C {lab_pin.sym} 2780 1500 0 0 {name=l167 lab=vcn}
+C {lab_pin.sym} 2820 1530 0 1 {name=l168 lab=m17}
+C {lab_pin.sym} 2820 1500 0 1 {name=l169 lab=vss}
+T {same as above} 2860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MSL17 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l170 lab=m17}
+C {lab_pin.sym} -20 1800 0 0 {name=l171 lab=vcn}
+C {lab_pin.sym} 20 1830 0 1 {name=l172 lab=m18}
+C {lab_pin.sym} 20 1800 0 1 {name=l173 lab=vss}
+T {same as above} 60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MSL18 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l174 lab=m18}
+C {lab_pin.sym} 380 1800 0 0 {name=l175 lab=vcn}
+C {lab_pin.sym} 420 1830 0 1 {name=l176 lab=m19}
+C {lab_pin.sym} 420 1800 0 1 {name=l177 lab=vss}
+T {same as above} 460 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MSL19 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l178 lab=m19}
+C {lab_pin.sym} 780 1800 0 0 {name=l179 lab=vcn}
+C {lab_pin.sym} 820 1830 0 1 {name=l180 lab=vlow}
+C {lab_pin.sym} 820 1800 0 1 {name=l181 lab=vss}
+T {same as above} 860 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l182 lab=vbn}
+C {lab_pin.sym} 1180 1800 0 0 {name=l183 lab=pd_n}
+C {lab_pin.sym} 1220 1830 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=l185 lab=vss}
+T {stops the core} 1260 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MOK l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l186 lab=vbat}
+C {lab_pin.sym} 1580 1800 0 0 {name=l187 lab=vbp}
+C {lab_pin.sym} 1620 1830 0 1 {name=l188 lab=bias_ok}
+C {lab_pin.sym} 1620 1800 0 1 {name=l189 lab=vbat}
+T {0.5 nA, lifts bias_ok} 1660 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MOKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l190 lab=bias_ok}
+C {lab_pin.sym} 1980 1800 0 0 {name=l191 lab=vcn}
+C {lab_pin.sym} 2020 1830 0 1 {name=l192 lab=ok1}
+C {lab_pin.sym} 2020 1800 0 1 {name=l193 lab=vss}
+T {cascode for 3.6 V} 2060 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MOKH l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 1 {name=l194 lab=ok1}
+C {lab_pin.sym} 2380 1800 0 0 {name=l195 lab=su}
+C {lab_pin.sym} 2420 1830 0 1 {name=l196 lab=vlow}
+C {lab_pin.sym} 2420 1800 0 1 {name=l197 lab=vss}
+T {bias_ok waits until the start-up has ended} 2460 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1800 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1770 0 1 {name=l198 lab=vbat}
+C {lab_pin.sym} 2780 1800 0 0 {name=l199 lab=vbp}
+C {lab_pin.sym} 2820 1830 0 1 {name=l200 lab=o1}
+C {lab_pin.sym} 2820 1800 0 1 {name=l201 lab=vbat}
+T {0.5 nA} 2860 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MTC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l202 lab=o1}
+C {lab_pin.sym} -20 2100 0 0 {name=l203 lab=vcp}
+C {lab_pin.sym} 20 2130 0 1 {name=l204 lab=ib_trickle}
+C {lab_pin.sym} 20 2100 0 1 {name=l205 lab=o1}
+T {cascode} 60 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2100 0 0 {name=MA l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l206 lab=vbat}
+C {lab_pin.sym} 380 2100 0 0 {name=l207 lab=vbp}
+C {lab_pin.sym} 420 2130 0 1 {name=l208 lab=o2}
+C {lab_pin.sym} 420 2100 0 1 {name=l209 lab=vbat}
+T {1 nA} 460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MAC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=l210 lab=o2}
+C {lab_pin.sym} 780 2100 0 0 {name=l211 lab=vcp}
+C {lab_pin.sym} 820 2130 0 1 {name=l212 lab=ib_ampok}
+C {lab_pin.sym} 820 2100 0 1 {name=l213 lab=o2}
+T {cascode} 860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l214 lab=vbat}
+C {lab_pin.sym} 1180 2100 0 0 {name=l215 lab=vbp}
+C {lab_pin.sym} 1220 2130 0 1 {name=l216 lab=o3}
+C {lab_pin.sym} 1220 2100 0 1 {name=l217 lab=vbat}
+T {2 nA} 1260 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2100 0 0 {name=MBC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 1 {name=l218 lab=o3}
+C {lab_pin.sym} 1580 2100 0 0 {name=l219 lab=vcp}
+C {lab_pin.sym} 1620 2130 0 1 {name=l220 lab=ib_buf}
+C {lab_pin.sym} 1620 2100 0 1 {name=l221 lab=o3}
+T {cascode} 1660 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MO l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=l222 lab=vbat}
+C {lab_pin.sym} 1980 2100 0 0 {name=l223 lab=vbp}
+C {lab_pin.sym} 2020 2130 0 1 {name=l224 lab=o4}
+C {lab_pin.sym} 2020 2100 0 1 {name=l225 lab=vbat}
+T {1 nA} 2060 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2100 0 0 {name=MOC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l226 lab=o4}
+C {lab_pin.sym} 2380 2100 0 0 {name=l227 lab=vcp}
+C {lab_pin.sym} 2420 2130 0 1 {name=l228 lab=ib_out}
+C {lab_pin.sym} 2420 2100 0 1 {name=l229 lab=o4}
+T {cascode} 2460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2100 0 0 {name=MKS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2070 0 1 {name=l230 lab=k1}
+C {lab_pin.sym} 2780 2100 0 0 {name=l231 lab=vbn}
+C {lab_pin.sym} 2820 2130 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 2820 2100 0 1 {name=l233 lab=vss}
+T {2.5 nA boost reference} 2860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MKW l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l234 lab=k2}
+C {lab_pin.sym} -20 2400 0 0 {name=l235 lab=boost}
+C {lab_pin.sym} 20 2430 0 1 {name=l236 lab=k1}
+C {lab_pin.sym} 20 2400 0 1 {name=l237 lab=vss}
+T {boost switch on vreg logic} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MKC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l238 lab=vbpb}
+C {lab_pin.sym} 380 2400 0 0 {name=l239 lab=vcn}
+C {lab_pin.sym} 420 2430 0 1 {name=l240 lab=k2}
+C {lab_pin.sym} 420 2400 0 1 {name=l241 lab=vss}
+T {cascode for 3.6 V} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MKD l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l242 lab=vbat}
+C {lab_pin.sym} 780 2400 0 0 {name=l243 lab=vbpb}
+C {lab_pin.sym} 820 2430 0 1 {name=l244 lab=vbpb}
+C {lab_pin.sym} 820 2400 0 1 {name=l245 lab=vbat}
+T {boost mirror input, wide to track the outputs} 860 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2400 0 0 {name=MK1 l=2u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l246 lab=vbat}
+C {lab_pin.sym} 1180 2400 0 0 {name=l247 lab=vbpb}
+C {lab_pin.sym} 1220 2430 0 1 {name=l248 lab=q1}
+C {lab_pin.sym} 1220 2400 0 1 {name=l249 lab=vbat}
+T {20 x, 50 nA} 1260 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2400 0 0 {name=MK1C l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l250 lab=q1}
+C {lab_pin.sym} 1580 2400 0 0 {name=l251 lab=vcp}
+C {lab_pin.sym} 1620 2430 0 1 {name=l252 lab=ib_boost}
+C {lab_pin.sym} 1620 2400 0 1 {name=l253 lab=q1}
+T {cascode} 1660 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2400 0 0 {name=MK2 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=l254 lab=vbat}
+C {lab_pin.sym} 1980 2400 0 0 {name=l255 lab=vbpb}
+C {lab_pin.sym} 2020 2430 0 1 {name=l256 lab=q2}
+C {lab_pin.sym} 2020 2400 0 1 {name=l257 lab=vbat}
+T {8 x, 20 nA} 2060 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2400 0 0 {name=MK2C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2370 0 1 {name=l258 lab=q2}
+C {lab_pin.sym} 2380 2400 0 0 {name=l259 lab=vcp}
+C {lab_pin.sym} 2420 2430 0 1 {name=l260 lab=ib_bufboost}
+C {lab_pin.sym} 2420 2400 0 1 {name=l261 lab=q2}
+T {cascode} 2460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2400 0 0 {name=MSV l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2370 0 1 {name=l262 lab=vcp}
+C {lab_pin.sym} 2780 2400 0 0 {name=l263 lab=su}
+C {lab_pin.sym} 2820 2430 0 1 {name=l264 lab=sv1}
+C {lab_pin.sym} 2820 2400 0 1 {name=l265 lab=vss}
+T {start-up pull on vcp, so the cascodes conduct before vcp has its bias; 40 um with the series devices} 2860 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MSVL1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l266 lab=sv1}
+C {lab_pin.sym} -20 2700 0 0 {name=l267 lab=vcn}
+C {lab_pin.sym} 20 2730 0 1 {name=l268 lab=sv2}
+C {lab_pin.sym} 20 2700 0 1 {name=l269 lab=vss}
+T {on while running, so the stack nodes have a path} 60 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MSVL2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 1 {name=l270 lab=sv2}
+C {lab_pin.sym} 380 2700 0 0 {name=l271 lab=vcn}
+C {lab_pin.sym} 420 2730 0 1 {name=l272 lab=sv3}
+C {lab_pin.sym} 420 2700 0 1 {name=l273 lab=vss}
+T {same as above} 460 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MSVL3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 1 {name=l274 lab=sv3}
+C {lab_pin.sym} 780 2700 0 0 {name=l275 lab=vcn}
+C {lab_pin.sym} 820 2730 0 1 {name=l276 lab=s3}
+C {lab_pin.sym} 820 2700 0 1 {name=l277 lab=vss}
+T {same as above} 860 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MSW l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 1 {name=l278 lab=s3}
+C {lab_pin.sym} 1180 2700 0 0 {name=l279 lab=pdb_n}
+C {lab_pin.sym} 1220 2730 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 1220 2700 0 1 {name=l281 lab=vss}
+T {no start-up in power-down; weak, so the stack above discharges slowly at release} 1260 2640 0 0 0.2 0.2 {}

@@ -3,13 +3,13 @@
 .subckt regulator vbat vss pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out
 
 * rails, power-down and timer
-xctl vbat vss pd vreg vbn bias_ok pd_n pdb_n vclamp vlow vcp boost rst_n pd_ctrl
-* The NMOS cascode gates take vclamp: at 1.8 V, 0 C the power-down ladder carries femtoamps, so
-* while running vclamp and vcp hang one and two diodes below vbat on a copy of the reference
-* current; at 3.6 V vclamp stays below 3.3 V.
+xctl vbat vss pd vreg vbn vbp bias_ok pd_n pdb_n vclamp vlow vcp boost rst_n pd_ctrl
+* The NMOS cascode gates take vclamp.  While running, vclamp and vcp hang one and two diodes below
+* vbat on a copy of the reference current, and the power-down ladder, which carries femtoamps at
+* 1.8 V, 0 C, is switched out and held at vlow; at 3.6 V vclamp stays below 3.3 V.
 
 * PTAT reference and bias outputs
-xref vbat vss pd_n pdb_n vclamp vcp vclamp boost vbn vbp bias_ok ib_trickle ib_boost ib_ampok
+xref vbat vss pd_n pdb_n vclamp vcp vclamp boost vlow vbn vbp bias_ok ib_trickle ib_boost ib_ampok
 + ib_buf ib_bufboost ib_out ptat_ref
 
 * reference voltage
