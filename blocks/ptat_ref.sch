@@ -197,7 +197,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l106 lab=m1}
 C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=vcn}
 C {lab_pin.sym} 20 1230 0 1 {name=l108 lab=m2}
 C {lab_pin.sym} 20 1200 0 1 {name=l109 lab=vss}
-T {on while running, so the stack nodes have a path; limits the kick; ends on vlow, which it holds up while the reference is dead} 60 1140 0 0 0.2 0.2 {}
+T {on while running, so the stack nodes have a path; limits the kick to about ten times the reference current at 3.6 V} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSL2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l110 lab=m2}
 C {lab_pin.sym} 380 1200 0 0 {name=l111 lab=vcn}
@@ -303,7 +303,7 @@ T {same as above} 460 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MSL19 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l178 lab=m19}
 C {lab_pin.sym} 780 1800 0 0 {name=l179 lab=vcn}
-C {lab_pin.sym} 820 1830 0 1 {name=l180 lab=vlow}
+C {lab_pin.sym} 820 1830 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=l181 lab=vss}
 T {same as above} 860 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
