@@ -14,8 +14,8 @@ rpd vbat pd 1k
 xtop vbat 0 pd xi xo clk pacexo
 cclk clk 0 {cload_clk}
 
-.option method=gear reltol=1e-4
-.tran 1u 3m 0 5u
+.option method=gear reltol=1e-4 klu vntol=1e-5
+.tran 0.5u 3m 0 0.5u
 
 .control
 set num_threads=1

@@ -1,0 +1,80 @@
+wake-up after power-down
+
+.include ../spice/regulator.sp
+.include ../spice/xo_core.sp
+.include ../spice/pacexo.sp
+.param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
+.include crystal.inc
+
+* Battery at its corner value; pd released at 0.1 ms, then a 50 us pulse at 5 ms
+vbat_source supply 0 dc {vdd}
+rbat supply vbat 10
+vpd_source pd_drive 0 pwl(0 {vdd} 0.1m {vdd} 0.10001m 0 5m 0 5.00001m {vdd} 5.05m {vdd} 5.05001m 0)
+rpd pd_drive pd 1k
+
+xtop vbat 0 pd xi xo clk pacexo
+cclk clk 0 {cload_clk}
+
+.option method=gear reltol=1e-4 klu vntol=1e-5
+.tran 0.5u 10m 0 0.5u
+
+.control
+set num_threads=1
+save v(xtop.vreg) v(xtop.amp_ok) v(xtop.xregulator.vref) v(xtop.ib_buf) @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
+run
+let vreg = v(xtop.vreg)
+let core = @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let reference = @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
+
+* Settling to 2 % after the release and after the pulse, each against its own end value
+meas tran vreg_first find vreg at=4.9m
+meas tran vreg_end find vreg at=10m
+meas tran core_first find core at=4.9m
+meas tran core_end find core at=10m
+let vreg_band = abs(vreg - vreg_first) - 0.02 * abs(vreg_first)
+let core_band = abs(core - core_first) - 0.02 * abs(core_first)
+meas tran vreg_out1 when vreg_band=0 cross=last from=0.1m to=4.9m
+meas tran core_out1 when core_band=0 cross=last from=0.1m to=4.9m
+let vreg_band = abs(vreg - vreg_end) - 0.02 * abs(vreg_end)
+let core_band = abs(core - core_end) - 0.02 * abs(core_end)
+meas tran vreg_out2 when vreg_band=0 cross=last from=5.05m to=10m
+meas tran core_out2 when core_band=0 cross=last from=5.05m to=10m
+let vreg_settle_ms = (vreg_out1 - 0.1m) * 1e3
+let vreg_settle_pulse_ms = (vreg_out2 - 5.05m) * 1e3
+let ibias_settle_ms = (core_out1 - 0.1m) * 1e3
+let ibias_settle_pulse_ms = (core_out2 - 5.05m) * 1e3
+if vreg_settle_pulse_ms > vreg_settle_ms
+  let vreg_settle_ms = vreg_settle_pulse_ms
+end
+if ibias_settle_pulse_ms > ibias_settle_ms
+  let ibias_settle_ms = ibias_settle_pulse_ms
+end
+
+* Peaks and end values
+meas tran vreg_peak_v max vreg
+meas tran vref_peak_v max v(xtop.xregulator.vref)
+meas tran ib_buf_peak_v max v(xtop.ib_buf)
+meas tran reference_end find reference at=10m
+meas tran amp_ok_end find v(xtop.amp_ok) at=10m
+let ibias_na = core_end * 1e9
+let iref_na = reference_end * 1e9
+echo "vreg_settle_ms = $&vreg_settle_ms"
+echo "vreg_settle_pulse_ms = $&vreg_settle_pulse_ms"
+echo "ibias_settle_ms = $&ibias_settle_ms"
+echo "ibias_settle_pulse_ms = $&ibias_settle_pulse_ms"
+echo "ibias_na = $&ibias_na"
+echo "iref_na = $&iref_na"
+echo "vreg_v = $&vreg_end"
+echo "vreg_peak_v = $&vreg_peak_v"
+echo "vref_peak_v = $&vref_peak_v"
+echo "ib_buf_peak_v = $&ib_buf_peak_v"
+
+* amp_ok has a level only once the rail is up
+if vreg_end >= 1.0
+  let amp_ok_level = amp_ok_end / vreg_end
+  echo "amp_ok_level = $&amp_ok_level"
+else
+  echo "the rail is down: amp_ok has no level"
+end
+.endc
+.end
