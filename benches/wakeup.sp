@@ -16,7 +16,7 @@ xtop vbat 0 pd xi xo clk pacexo
 cclk clk 0 {cload_clk}
 
 .option method=gear reltol=1e-4 klu vntol=1e-5
-.tran 0.5u 10m 0 0.5u
+.tran 0.5u 10m 0 0.25u
 
 .control
 set num_threads=1
