@@ -6,10 +6,10 @@ wake-up after power-down
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 
-* Battery at its corner value; pd released at 0.1 ms, then a 50 us pulse at 5 ms
+* Battery at its corner value; pd released at 0.1 ms, then a 50 us pulse at 5 ms, 100 ns edges
 vbat_source supply 0 dc {vdd}
 rbat supply vbat 10
-vpd_source pd_drive 0 pwl(0 {vdd} 0.1m {vdd} 0.10001m 0 5m 0 5.00001m {vdd} 5.05m {vdd} 5.05001m 0)
+vpd_source pd_drive 0 pwl(0 {vdd} 0.1m {vdd} 0.1001m 0 5m 0 5.0001m {vdd} 5.05m {vdd} 5.0501m 0)
 rpd pd_drive pd 1k
 
 xtop vbat 0 pd xi xo clk pacexo
