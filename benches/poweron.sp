@@ -22,7 +22,7 @@ set num_threads=1
 save v(xtop.vreg) @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 
 * Fast ramp
-tran 0.5u 8.01m 0 0.5u
+tran 0.5u 8.01m 0 0.25u
 meas tran fast_peak max v(xtop.vreg)
 meas tran fast_core find @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] at=8.01m
 meas tran fast_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=8.01m

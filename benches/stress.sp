@@ -42,7 +42,7 @@ alter @vpd_source[pwl] = [ 0 0 1 0 ]
 let ramp = @vbat_source[pwl]
 let ramp[2] = 10u
 alter @vbat_source[pwl] = ramp
-tran 0.5u 3m 0 0.5u
+tran 0.5u 3m 0 0.25u
 wrdata poweron.txt all
 meas tran poweron_vref_peak max v(xtop.xregulator.vref)
 meas tran poweron_ib_buf_peak max v(xtop.ib_buf)
