@@ -39,8 +39,9 @@ build/spice/xo_core.spice: $(CORE_LEAVES) spice/xo_core.sp
 # Draw the core with Magic in batch; Magic leaves the rhigh marker layers out of its GDS
 layout: build/layout/xo_core.gds build/spice/xo_core.spice
 
-build/layout/xo_core.gds: layout/xo_core.tcl layout/mark_resistors.py
+build/layout/xo_core.gds: layout/xo_core.tcl layout/mark_resistors.py layout/resistor_cell.py
 	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/resistor_cell.py replica_resistor 0.5u 155u 79 build/layout
 	cd build/layout && rm -f *.mag xo_core.gds && \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/xo_core.tcl > magic.log 2>&1 < /dev/null
 	@grep -q '^xo_core: bounding box' build/layout/magic.log || { tail -5 build/layout/magic.log; exit 1; }

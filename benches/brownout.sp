@@ -1,7 +1,6 @@
 brown-out with pd low
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
@@ -24,10 +23,10 @@ cclk clk 0 {cload_clk}
 
 .control
 set num_threads=1
-save v(xtop.vreg) @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
+save v(xtop.vreg) i(v.xtop.vcore) @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 run
 let vreg = v(xtop.vreg)
-let core = @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let core = i(v.xtop.vcore)
 
 * Lowest levels during the dip show whether the macro went down
 meas tran vreg_min_v min vreg from=1m to=11.21m

@@ -1,7 +1,6 @@
 lpf_buffer loop in the whole macro, at the live start-up operating point
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 
 * battery through its source resistance, pd driven low
@@ -25,7 +24,7 @@ cpad_xo xo 0 {xtal_cpad}
 .control
 set num_threads=1
 op
-let ibias = 1e9 * @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let ibias = 1e9 * i(v.xtop.vcore)
 echo "ibias_na = $&ibias"
 echo "vreg_v = $&v(xtop.vreg)"
 let offset_mv = 1000 * (v(xtop.vgdc) - v(xi))

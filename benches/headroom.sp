@@ -1,7 +1,6 @@
 amplitude loop mirror headroom at the start-up bias
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}
@@ -13,7 +12,8 @@ rpd pd_drive pd 1k
 * is a separate source that the sweep lowers.
 xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator
 vcore vcore 0 dc 1.2
-xxo xi xo vcore 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core
+xxo xi xo vcore 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc xo_core
+vsense vsc 0 dc 0
 xout xi vsrep vreg 0 ib_out clk out_stage
 cclk clk 0 {cload_clk}
 
@@ -27,7 +27,7 @@ cpad_xo xo 0 {xtal_cpad}
 .control
 set num_threads=1
 op
-let ibias = 1e9 * @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let ibias = 1e9 * i(vsense)
 let vsd_op = 1000 * (v(vcore) - v(vs))
 echo "ibias_na = $&ibias"
 echo "vs_v = $&v(vs)"
@@ -35,9 +35,9 @@ echo "mirror_vsd_1v2_mv = $&vsd_op"
 
 * Sweep the core's rail down from 1.2 V, 2 mV a step
 if ibias > 10
-  save all @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+  save all i(vsense)
   dc vcore 1.2 0.5 -0.002
-  let icore = @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+  let icore = i(vsense)
   let deviation = abs(icore / icore[0] - 1)
   let vsd = 1000 * (v(vcore) - v(vs))
   meas dc rail_min_v find v(vcore) when deviation=0.05 cross=1

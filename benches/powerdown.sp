@@ -1,7 +1,6 @@
 power-down battery current
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .include crystal.inc
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0

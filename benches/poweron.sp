@@ -1,7 +1,6 @@
 power-on with pd low
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
@@ -19,12 +18,12 @@ cclk clk 0 {cload_clk}
 
 .control
 set num_threads=1
-save v(xtop.vreg) @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
+save v(xtop.vreg) i(v.xtop.vcore) @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 
 * Fast ramp
 tran 0.5u 8.01m 0 0.25u
 meas tran fast_peak max v(xtop.vreg)
-meas tran fast_core find @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] at=8.01m
+meas tran fast_core find i(v.xtop.vcore) at=8.01m
 meas tran fast_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=8.01m
 
 * Slow ramp
@@ -33,7 +32,7 @@ let ramp[2] = 10m
 alter @vbat_source[pwl] = ramp
 tran 0.5u 18m 0 0.5u
 meas tran slow_peak max v(xtop.vreg)
-meas tran slow_core find @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] at=18m
+meas tran slow_core find i(v.xtop.vcore) at=18m
 meas tran slow_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=18m
 
 * The worse of the two

@@ -1,7 +1,6 @@
 negative resistance at the start-up bias
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 
 * battery through its source resistance, pd driven low
@@ -24,7 +23,7 @@ cpad_xo xo 0 {xtal_cpad}
 .control
 set num_threads=1
 op
-let ibias = 1e9 * @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let ibias = 1e9 * i(v.xtop.vcore)
 echo "ibias_na = $&ibias"
 echo "vreg_v = $&v(xtop.vreg)"
 

@@ -15,7 +15,8 @@ vpd_source pd 0 dc 0
 vrail_source rail 0 dc {vdd}
 
 xregulator vbat 0 pd vreg_own rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator
-xdut xi xo rail 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core
+xdut xi xo rail 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc xo_core
+vsense vsc 0 dc 0
 xout xi vsrep rail 0 ib_out clk out_stage
 cclk clk 0 {cload_clk}
 

@@ -1,7 +1,6 @@
 long start-up from a small swing, whole macro
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 
 * small initial swing: a short pump burst in series with the motional branch

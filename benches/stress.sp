@@ -1,7 +1,6 @@
 device voltages over power-down, wake-up and power-on
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .include ../spice/counter_cells.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -1,7 +1,6 @@
 wake-up after power-down
 
 .include ../spice/regulator.sp
-.include ../spice/xo_core.sp
 .include ../spice/pacexo.sp
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
@@ -20,10 +19,10 @@ cclk clk 0 {cload_clk}
 
 .control
 set num_threads=1
-save v(xtop.vreg) v(xtop.amp_ok) v(xtop.xregulator.vref) v(xtop.ib_buf) @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids] @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
+save v(xtop.vreg) v(xtop.amp_ok) v(xtop.xregulator.vref) v(xtop.ib_buf) i(v.xtop.vcore) @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 run
 let vreg = v(xtop.vreg)
-let core = @n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]
+let core = i(v.xtop.vcore)
 let reference = @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 
 * Settling to 2 % after the release and after the pulse, each against its own end value

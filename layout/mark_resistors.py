@@ -18,6 +18,9 @@ def main(path):
     for cell in layout.each_cell():
         if not cell.name.startswith("rhigh"):
             continue
+        # the kit's own cells, read into Magic as they are, carry their markers
+        if not cell.shapes(layout.layer(*EXTBLOCK)).is_empty():
+            continue
         body = db.Region()
         for layer in (GATPOLY, POLYRES):
             index = layout.find_layer(*layer)
@@ -26,8 +29,8 @@ def main(path):
         if body.is_empty():
             raise SystemExit("%s: resistor cell %s has no poly" % (path, cell.name))
 
-        # mark the bounding box of body and heads
-        cover = db.Region(body.bbox()).sized(grow)
+        # mark body, bends and heads
+        cover = body.merged().sized(grow)
         for layer in (NSD, EXTBLOCK):
             cell.shapes(layout.layer(*layer)).insert(cover)
         marked += 1

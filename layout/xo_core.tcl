@@ -6,7 +6,11 @@
 # at the left.  The MIM capacitors stand in columns above the top row, bottom plates tied to
 # vss on Metal5, top plates joined down each column on TopMetal1.
 
-cellname rename (UNNAMED) xo_core
+# read the kit's own cell for the bent resistor, which Magic's generator cannot draw
+gds readonly true
+gds read replica_resistor.gds
+source replica_resistor.tcl
+load xo_core
 
 # Geometry, in um
 set gap 2.5            ;# between guard rings, over the wells' spacing
@@ -17,54 +21,91 @@ set join_pitch 1.2
 set cap_w 28.0         ;# one MIM unit, 1.2 pF
 set cap_pitch 30.0
 
-# Devices by row: instance, generator, parameters, terminal nets (D G S B, or R1 R2 B)
+# Devices by row: instance, generator, parameters, terminal nets (D G S B, or R1 R2 B).
+# The M1/M3 pair, its start-up replica and the loop's mirror stand in common centroid
+# between dummies.
 set rows {
   {
     {dn1  sg13_hv_nmos {w 4 l 4} {vss vss vss vss}}
     {m3a  sg13_hv_nmos {w 4 l 4} {d3 vgdc s3 vss}}
-    {m1   sg13_hv_nmos {w 4 l 4} {xo xi vss vss}}
+    {m1   sg13_hv_nmos {w 4 l 4} {xo xi vsc vss}}
     {m3b  sg13_hv_nmos {w 4 l 4} {d3 vgdc s3 vss}}
-    {m3c  sg13_hv_nmos {w 4 l 4} {d3 vgdc s3 vss}}
     {dn2  sg13_hv_nmos {w 4 l 4} {vss vss vss vss}}
-    {m2   sg13_lv_pmos {w 2 l 4} {xo xi vs vs}}
-    {m9   sg13_hv_pmos {w 0.3 l 10} {xo vss xi xi}}
+    {dn3  sg13_hv_nmos {w 1 l 4} {vss vss vss vss}}
+    {m3ra sg13_hv_nmos {w 1 l 4} {pr vr s3r vss}}
+    {m1r  sg13_hv_nmos {w 1 l 4} {vr vr vss vss}}
+    {m3rb sg13_hv_nmos {w 1 l 4} {pr vr s3r vss}}
+    {dn4  sg13_hv_nmos {w 1 l 4} {vss vss vss vss}}
+    {mkd  sg13_hv_nmos {w 1 l 4} {ib_ampok vr vss vss}}
+    {mkn  sg13_hv_nmos {w 1 l 4} {ck vr vss vss}}
+    {mk1  sg13_hv_nmos {w 0.5 l 10} {ib_ampok ib_ampok vss vss}}
+    {mks  sg13_hv_nmos {w 0.5 l 10} {pr ib_ampok vss vss}}
+    {min  sg13_hv_nmos {w 0.3 l 2} {amp_ok ck vss vss}}
     {m4   sg13_lv_nmos {w 2 l 1} {dm vs d3 vss}}
-    {mnb  sg13_lv_nmos {w 0.15 l 50} {ib_buf ib_buf vss vss}}
-    {mnt  sg13_lv_nmos {w 0.15 l 50} {tail ib_buf vss vss}}
-    {mnx  sg13_lv_nmos {w 0.15 l 50} {ib_bufboost ib_bufboost vss vss}}
-    {r1   rhigh {w 0.5 l 200 bar 0} {r12 s3 vss}}
-    {r2   rhigh {w 0.5 l 200 bar 0} {r12 r23 vss}}
-    {r3   rhigh {w 0.5 l 200 bar 0} {r34 r23 vss}}
-    {r4   rhigh {w 0.5 l 200 bar 0} {r34 vss vss}}
+    {r1   rhigh {w 0.5 l 155 bar 0} {r12 s3 vss}}
+    {r2   rhigh {w 0.5 l 155 bar 0} {r12 r23 vss}}
+    {r3   rhigh {w 0.5 l 155 bar 0} {r34 r23 vss}}
+    {r4   rhigh {w 0.5 l 155 bar 0} {r34 vss vss}}
+    {rr   kitcell replica_resistor {s3r vss vss}}
   }
   {
-    {dp1  sg13_lv_pmos {w 1 l 8} {vreg vreg vreg vreg}}
-    {m7a  sg13_lv_pmos {w 1 l 8} {n7 dm vreg vreg}}
-    {m6   sg13_lv_pmos {w 1 l 8} {n6 dm vreg vreg}}
-    {m7b  sg13_lv_pmos {w 1 l 8} {n7 dm vreg vreg}}
-    {dp2  sg13_lv_pmos {w 1 l 8} {vreg vreg vreg vreg}}
+    {dp1  sg13_lv_pmos {w 2 l 4} {vreg vreg vreg vreg}}
+    {m7a  sg13_lv_pmos {w 2 l 4} {n7 dm vreg vreg}}
+    {m6   sg13_lv_pmos {w 2 l 4} {n6 dm vreg vreg}}
+    {m7b  sg13_lv_pmos {w 2 l 4} {n7 dm vreg vreg}}
+    {dp2  sg13_lv_pmos {w 2 l 4} {vreg vreg vreg vreg}}
+    {mroa sg13_lv_pmos {w 2 l 4} {vr pr vreg vreg}}
+    {mrp  sg13_lv_pmos {w 2 l 4} {pr pr vreg vreg}}
+    {mrob sg13_lv_pmos {w 2 l 4} {vr pr vreg vreg}}
+    {dp3  sg13_lv_pmos {w 2 l 4} {vreg vreg vreg vreg}}
     {m5   sg13_lv_pmos {w 4 l 1} {dm dm n6 vreg}}
     {m8a  sg13_lv_pmos {w 4 l 1} {vs dm n7 vreg}}
     {m8b  sg13_lv_pmos {w 4 l 1} {vs dm n7 vreg}}
-    {m7r  sg13_lv_pmos {w 0.15 l 17} {n7r dm vreg vreg}}
+    {m7r  sg13_lv_pmos {w 0.3 l 8.5} {n7r dm vreg vreg}}
     {m8r  sg13_lv_pmos {w 0.3 l 1} {vsrep dm n7r vreg}}
-    {m7k  sg13_lv_pmos {w 0.2 l 8} {n7k dm vreg vreg}}
+    {m7k  sg13_lv_pmos {w 0.4 l 4} {n7k dm vreg vreg}}
     {m8k  sg13_lv_pmos {w 0.8 l 1} {ck dm n7k vreg}}
     {mip  sg13_hv_pmos {w 0.3 l 2} {amp_ok ck vreg vreg}}
-    {min  sg13_hv_nmos {w 0.3 l 2} {amp_ok ck vss vss}}
-    {mnxt sg13_lv_nmos {w 0.15 l 50} {tail ib_bufboost vss vss}}
+    {m2   sg13_lv_pmos {w 2 l 4} {xo xi vs vs}}
+    {m9   sg13_hv_pmos {w 0.3 l 10} {xo vss xi xi}}
   }
   {
-    {mt1  sg13_lv_nmos {w 0.3 l 20} {ib_trickle ib_trickle vss vss}}
-    {mt2  sg13_lv_nmos {w 0.3 l 20} {dm ib_trickle vss vss}}
+    {mt1a sg13_lv_nmos {w 0.3 l 10} {ib_trickle ib_trickle t1 vss}}
+    {mt1b sg13_lv_nmos {w 0.3 l 10} {t1 ib_trickle vss vss}}
+    {mt2a sg13_lv_nmos {w 0.3 l 10} {dm ib_trickle t2 vss}}
+    {mt2b sg13_lv_nmos {w 0.3 l 10} {t2 ib_trickle vss vss}}
     {mb1  sg13_lv_nmos {w 0.5 l 10} {ib_boost ib_boost vss vss}}
     {mb2  sg13_lv_nmos {w 0.5 l 10} {dm ib_boost vss vss}}
-    {mk1  sg13_lv_nmos {w 0.5 l 10} {ib_ampok ib_ampok vss vss}}
-    {mk2  sg13_lv_nmos {w 1.3 l 10} {ck ib_ampok vss vss}}
-    {mna  sg13_lv_nmos {w 0.15 l 40} {mirror xi tail vss}}
-    {mnf  sg13_lv_nmos {w 0.15 l 40} {vgdc vgdc tail vss}}
-    {mpl1 sg13_lv_pmos {w 0.3 l 40} {mirror mirror vreg vreg}}
-    {mpl2 sg13_lv_pmos {w 0.3 l 40} {vgdc mirror vreg vreg}}
+    {mnb1 sg13_lv_nmos {w 0.15 l 10} {ib_buf ib_buf mnb_1 vss}}
+    {mnb2 sg13_lv_nmos {w 0.15 l 10} {mnb_1 ib_buf mnb_2 vss}}
+    {mnb3 sg13_lv_nmos {w 0.15 l 10} {mnb_2 ib_buf mnb_3 vss}}
+    {mnb4 sg13_lv_nmos {w 0.15 l 10} {mnb_3 ib_buf mnb_4 vss}}
+    {mnb5 sg13_lv_nmos {w 0.15 l 10} {mnb_4 ib_buf vss vss}}
+    {mnt1 sg13_lv_nmos {w 0.15 l 10} {tail ib_buf mnt_1 vss}}
+    {mnt2 sg13_lv_nmos {w 0.15 l 10} {mnt_1 ib_buf mnt_2 vss}}
+    {mnt3 sg13_lv_nmos {w 0.15 l 10} {mnt_2 ib_buf mnt_3 vss}}
+    {mnt4 sg13_lv_nmos {w 0.15 l 10} {mnt_3 ib_buf mnt_4 vss}}
+    {mnt5 sg13_lv_nmos {w 0.15 l 10} {mnt_4 ib_buf vss vss}}
+  }
+  {
+    {mnx  sg13_lv_nmos {w 0.15 l 10} {ib_bufboost ib_bufboost vss vss}}
+    {mnxt sg13_lv_nmos {w 0.15 l 10} {tail ib_bufboost vss vss}}
+    {mna1 sg13_lv_nmos {w 0.15 l 10} {mirror xi mna_1 vss}}
+    {mnf1 sg13_lv_nmos {w 0.15 l 10} {vgdc vgdc mnf_1 vss}}
+    {mna2 sg13_lv_nmos {w 0.15 l 10} {mna_1 xi mna_2 vss}}
+    {mnf2 sg13_lv_nmos {w 0.15 l 10} {mnf_1 vgdc mnf_2 vss}}
+    {mna3 sg13_lv_nmos {w 0.15 l 10} {mna_2 xi mna_3 vss}}
+    {mnf3 sg13_lv_nmos {w 0.15 l 10} {mnf_2 vgdc mnf_3 vss}}
+    {mna4 sg13_lv_nmos {w 0.15 l 10} {mna_3 xi tail vss}}
+    {mnf4 sg13_lv_nmos {w 0.15 l 10} {mnf_3 vgdc tail vss}}
+    {mp11 sg13_lv_pmos {w 0.3 l 10} {mirror mirror mpl1_1 vreg}}
+    {mp21 sg13_lv_pmos {w 0.3 l 10} {vgdc mirror mpl2_1 vreg}}
+    {mp12 sg13_lv_pmos {w 0.3 l 10} {mpl1_1 mirror mpl1_2 vreg}}
+    {mp22 sg13_lv_pmos {w 0.3 l 10} {mpl2_1 mirror mpl2_2 vreg}}
+    {mp13 sg13_lv_pmos {w 0.3 l 10} {mpl1_2 mirror mpl1_3 vreg}}
+    {mp23 sg13_lv_pmos {w 0.3 l 10} {mpl2_2 mirror mpl2_3 vreg}}
+    {mp14 sg13_lv_pmos {w 0.3 l 10} {mpl1_3 mirror vreg vreg}}
+    {mp24 sg13_lv_pmos {w 0.3 l 10} {mpl2_3 mirror vreg vreg}}
   }
 }
 
@@ -73,7 +114,7 @@ set capacitors {
   {xi 5} {xo 5} {vs 6} {vs 6} {vs 5} {vgdc 4} {vgdc 4}
 }
 
-set ports {xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost}
+set ports {xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc}
 
 proc rect {layer x0 y0 x1 y1} {
   box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -114,7 +155,9 @@ for {set r 0} {$r < $count} {incr r} {
   set zone($r,down) {}
   foreach device [lindex $rows $r] {
     lassign $device inst generator parameters nets
-    if {$generator eq "rhigh"} {
+    if {$generator eq "kitcell"} {
+      set sides [list [lindex $nets 0] up [lindex $nets 1] down]
+    } elseif {$generator eq "rhigh"} {
       set sides [list [lindex $nets 0] up [lindex $nets 1] down [lindex $nets 2] down]
     } else {
       lassign $nets drain gate source bulk
@@ -148,7 +191,7 @@ for {set r 0} {$r < $count} {incr r} {
   set base($r) $y
   foreach device [lindex $rows $r] {
     lassign $device inst generator parameters nets
-    if {$generator eq "rhigh"} {
+    if {$generator in {rhigh kitcell}} {
       lappend resistors [list $r {*}$device]
       continue
     }
@@ -185,6 +228,20 @@ for {set r 0} {$r < $count} {incr r} {
 set x [expr {$mos_right + 2.0}]
 foreach resistor $resistors {
   lassign $resistor r inst generator parameters nets
+  if {$generator eq "kitcell"} {
+    # getcell puts the cell's origin on the box; the substrate under it is vss
+    lassign $cell_box($parameters) bx0 by0 bx1 by1
+    set ox [expr {$x - $bx0}]
+    set oy $base($r)
+    box [format %.3fum $ox] [format %.3fum $oy] [format %.3fum $ox] [format %.3fum $oy]
+    getcell $parameters child 0 0
+    identify $inst
+    lassign $cell_pins($parameters) px0 py0 px1 py1
+    lappend taps [list $r [lindex $nets 0] up m1pad [expr {$ox + $px0}] [expr {$oy + $py0}]]
+    lappend taps [list $r [lindex $nets 1] down m1pad [expr {$ox + $px1}] [expr {$oy + $py1}]]
+    set x [expr {$x + $bx1 - $bx0 + $gap}]
+    continue
+  }
   set x [expr {[place $inst $generator $parameters $x $base($r)] + $gap}]
   lassign $::origin($inst) ox oy
   lassign $::fixed($inst) fx0 fy0 fx1 fy1
@@ -217,6 +274,11 @@ foreach tap $taps {
       square via2 $tx $ty 0.3 0.2
     }
     ring {
+      square via1 $tx $ty 0.3 0.3
+      square metal2 $tx $ty 0.4 0.4
+      square via2 $tx $ty 0.3 0.3
+    }
+    m1pad {
       square via1 $tx $ty 0.3 0.3
       square metal2 $tx $ty 0.4 0.4
       square via2 $tx $ty 0.3 0.3

@@ -48,7 +48,7 @@ MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motion
 BALANCE_A = {
     "tt_3v3_27c": 225e-9,
     "ss_1v8_0c": 192e-9,
-    "ff_3v6_70c": 466e-9,
+    "ff_3v6_70c": 300e-9,
 }
 
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
@@ -397,7 +397,8 @@ def impedance_deck(bench, vbat, vgdc, frequency):
         "vbat_source vbat 0 dc %g" % vbat,
         "vpd_source pd 0 dc 0",
         "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
-        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core",
+        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc xo_core",
+        "vsense vsc 0 dc 0",
         "xout xi vsrep vreg 0 ib_out clk out_stage",
         "cclk clk 0 {cload_clk}",
         "vhold vgdc 0 dc %.6f" % vgdc,
@@ -410,7 +411,7 @@ def impedance_deck(bench, vbat, vgdc, frequency):
         "set num_threads=1",
         "op",
         'echo "vreg_v = $&v(vreg)"',
-        "let ibias = 1e9 * @n.xxo.xcore.xm1.nsg13_hv_nmos[ids]",
+        "let ibias = 1e9 * i(vsense)",
         'echo "ibias_na = $&ibias"',
         "ac lin 1 %.6f %.6f" % (frequency, frequency),
         "let z = v(xi, xo) / (-i(vtest))",

@@ -2,7 +2,7 @@
 
 from pacexo import spice
 
-CORE = "@n.xtop.xxo.xcore.xm1.nsg13_hv_nmos[ids]"
+CORE = "i(v.xtop.vcore)"
 # The rail is up, and the operating point live, above these; the decks regloop, rneg and
 # bufloop hold the same values in ngspice.
 LIVE_RAIL_V = 1.0

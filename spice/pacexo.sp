@@ -2,7 +2,10 @@
 
 .subckt pacexo vbat vss pd xi xo clk
 xregulator vbat vss pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator
-xxo xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost xo_core
+xxo xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc xo_core
+
+* sense the core current: the drawn core keeps no device names for probes
+vcore vsc vss dc 0
 xout xi vsrep vreg vss ib_out clk out_stage
 
 * estimated wire loads
