@@ -159,11 +159,133 @@ the review of the first whole circuit.
        gate high. The start-up also kicks only on a pd edge or a fast battery
        rise, while the reference's zero-current state is a DC solution.
      - serious
-     - Partly fixed. The femtoamp ladder taps that defeated Newton no longer
-       bias anything while running: vclamp and vcp come from a 0.6 nA chain
-       on the reference (doc/failures.rst). The ladder's own taps still need
-       10 TOhm to ground in the decks that take an operating point. A start-up
-       that conducts in DC, and the brown-out bench, are not built yet.
-     - rneg, regloop and bufloop as plain decks from their own operating point
-       at every corner (CI run of 4d4042e at ss_1v8_0c: 307 kOhm, 73.9 deg,
-       90.0 deg); the brown-out bench is not built yet
+     - Partly fixed. While running, the power-down ladder is switched out and
+       its taps are held at vlow by a 0.25 nA copy of the reference, so the
+       whole macro's own operating point is live at tt and ff with no shunt.
+       At ss it still needs the 10 TOhm shunt: the start-up is armed in DC only
+       by the leakage of MSA, and every stronger DC start-up that was tried drew
+       85 nA to 1.3 uA or lost the start at ss (doc/failures.rst).
+     - brownout bench at every corner (rows brownout_rail, brownout_bias,
+       brownout_start); rneg, regloop and bufloop as plain decks from their own
+       operating point; regloop and brownout say that they include the shunt
+   * - R14
+     - At ff 3.6 V 70 C steady settled at 450 mV of swing on a second balance
+       above the one that a start-up from noise meets.
+     - serious
+     - Partly fixed. Every search trial now restarts from a settled state and
+       is rerun until vs holds still, and the search climbs to the first
+       balance. The settled trials showed that the old loop (K B = 6) had no
+       balance on its regulating branch at ff, and a 120 ms start-up from 30 mV
+       (startup_long) passed 326 mV still rising. The loop is now K B = 4 with
+       the same start-up current, and the same start-up settles near 280 mV.
+       A higher balance still exists.
+     - steady rows gate_swing, clock_duty and amp_ok_settled at ff_3v6_70c (on
+       the pending list while they miss); ``make startup-long``
+   * - R15
+     - amp_ok was high at the start-up bias at ss and low in steady oscillation
+       at ff.
+     - serious
+     - The detector compares 0.2 of the loop's mirror current with a start-up
+       replica of the same loop (K and B alike, degeneration 20 R), so it trips
+       at 0.45 to 0.46 of the start-up current at every corner, set by device
+       ratios. ib_ampok only kicks the replica out of its zero state.
+     - rows amp_ok_startup and amp_ok_settled at every corner, and
+       amp_ok_settled_mismatch
+   * - R16
+     - Nodes between two off devices had no DC path and were pumped to 13.8 V
+       and -4.7 V by the pd edges.
+     - serious
+     - Stack nodes in ptat_ref sit on devices gated by vcn, which are on while
+       running; the timer's nodes have pd pull-downs and a boost keeper. The
+       transient decks run on one integration setting. Two overshoots remain
+       open: a vcp pull-down stack node at a pd edge (3.35 V at ff) and
+       lpf_buffer's tail node while the rail is down after a pd pulse (1.70 V
+       at tt).
+     - rows stress_thick_oxide and stress_thin_oxide at every corner (on the
+       pending list while they miss)
+   * - R17
+     - A 10 us battery ramp lifted vreg to 1.49 V at ss.
+     - serious
+     - The pass gate is held at vbat from the first microsecond of a ramp and
+       vreg stays low until bias_ok.
+     - row poweron_rail_peak at every corner
+   * - R18
+     - The row mirror_headroom measured the rail plan, not the mirror.
+     - serious
+     - The headroom bench lowers the core's rail at the start-up bias and
+       prints the smallest mirror source-drain voltage at which the core
+       current stays within 5 % of its value at 1.2 V. The mirror units are
+       W2/L4 so they stay in weak inversion at ff. For an ideal weak-inversion
+       mirror in this loop the floor is about 3.5 UT (92 mV at 27 C, 105 mV at
+       70 C), so 100 mV at ff is out of reach as built.
+     - row mirror_headroom on headroom.mirror_min_vsd_mv at every corner (on
+       the pending list while it misses)
+   * - R19
+     - frequency_line came from bias trials that had not settled.
+     - moderate
+     - The line bench runs the energy-balance search at vbat_min, restarts at
+       vbat_max from that settled state, and takes the .ac impedance at each
+       settled vgdc.
+     - line bench at every corner
+   * - R20
+     - The ripple pair started before the bias had settled, and its two steps
+       disagreed by 0.15 to 0.23 ppm.
+     - moderate
+     - Both pairs start from the settled state of the bench's own search, with
+       the same breakpoints, and the period comes from the motional current's
+       zero crossings.
+     - row ripple_step_agreement at every corner
+   * - R21
+     - Most benches were Python that wrote decks.
+     - minor
+     - powerdown, wakeup, poweron, brownout, stress, rneg, regloop, bufloop and
+       headroom are plain decks; stress has a post script for the maximum over
+       devices. Python remains for the searches (steady, ripple, line).
+     - the bench files
+   * - R22
+     - steady's final window was not settled (vs drifting 6 to 9 mV).
+     - moderate
+     - The final window starts from the last balanced trial's extrapolated
+       state and must show under 1 mV of drift in vs and in the buffer offset,
+       or it is rerun, at most three times, and then the bench fails.
+     - row vs_drift at every corner
+   * - R23
+     - pd_ctrl's MBP saw 3.6 V from gate to drain while running.
+     - serious
+     - An hv NMOS cascode, MBC, with its gate at vclamp, stands above MBP.
+     - row stress_thick_oxide at ff_3v6_70c
+   * - R24
+     - clk fell in 0.25 to 0.5 us, and the counter's clock pin would draw
+       about 25 nA of crowbar.
+     - serious
+     - Open. The limit on the slower clk edge is 10 ns, where the kit's
+       sg13g2_dfrbp_1 draws 1.5 nA of crowbar at tt (clk_crowbar design run).
+       Two thick-oxide output stages meet it in that deck, but either one stops
+       steady's trapezoidal runs with 'timestep too small' at xi, so the
+       present stage stays. The counter's first flip-flop cannot sit in the
+       macro's own transient either, so steady drives it from the recorded
+       clk in a deck of its own and adds its supply current to ibat.
+     - row clk_edge at every corner (on the pending list); steady's ibat with
+       the flip-flop's current
+   * - R25
+     - The start-up kick (about 2 uA) lifted vref to 2.32 V and lpf_buffer's
+       diode to 1.47 V at ff.
+     - serious
+     - The start-up pull is a 200 um stack, about ten times the reference
+       current at 3.6 V, and it still starts at ss. bias_ok is held at vlow
+       until the start-up ends. vref now peaks at 1.28 V and ib_buf at 0.60 V
+       at ff.
+     - wakeup and stress print vref_peak_v and ib_buf_peak_v
+   * - R26
+     - Many devices lay outside the kit's model range.
+     - serious
+     - Lengths over 10 um are series stacks and widths over 10 um fingers.
+     - tests/test_device_range.py reads every netlist
+   * - R27
+     - steady's frequency came from xi's crossings at a fixed level while xi's
+       DC drifted, 340 ppm from the .ac figure.
+     - serious
+     - Every frequency and period comes from the motional current's zero
+       crossings. steady also prints freq_xi_hz (xi about its own one-period
+       mean) and freq_ac_hz (the .ac impedance at the settled vgdc).
+     - tests/test_measure.py (a sine whose DC drifts); steady, ripple and line

@@ -85,6 +85,17 @@ Buffer loop gain by injection
    closed-loop transfer, which agrees with an injection at the feedback
    transistor's gate on a copy of the cell.
 
+Search trials read an unsettled bias
+   The bias settles over 3 to 5 ms, not the 4 ms that each trial waited: at tt
+   vgdc was still falling 2.2 mV per 0.3 ms at the end of a trial that read
+   97 kOhm, while the same current from the settled state drew 40 nA instead
+   of 47 nA and its envelope fell. Each trial now restarts from the state that
+   a fit of its window means predicts, until vs holds still. A fit with one
+   ratio took a trial as settled while vs drifted 6 mV (a fast mode left by the
+   restart hid the slow one), and at ff asked for the same move six runs in a
+   row. The fit has a second order, each move is limited to 15 mV, and a
+   trial stops when the predicted target stops moving.
+
 Regulator and power-down control
 --------------------------------
 
@@ -153,16 +164,85 @@ Start-up kick drawn from a ladder tap
    was too weak to start the reference. The capacitor now hangs from vbat and
    su is precharged from vclamp.
 
-Floating stack nodes in the stress bench: still open
-   Nodes between series devices that are both off (the start-up stack in
-   ptat_ref, the vref divider) have no DC path, and the power-down and wake-up
-   edges pump them to 13.8 V and to -4.7 V in simulation, so the stress rows
-   read 13.7 to 14.9 V on thick oxide. Real junction and channel leakage would
-   hold these nodes; the stacks need keepers before the stress figures mean
-   anything.
+Floating stack nodes in the stress bench
+   Nodes between series devices that were both off (the start-up stack in
+   ptat_ref, the vref divider) had no DC path, and the power-down and wake-up
+   edges pumped them to 13.8 V and to -4.7 V in simulation. The stack devices
+   are now gated by vcn, which is on while running, and the timer nodes have
+   pd pull-downs. Two overshoots remain (see below).
+
+Ladder taps defeated Newton's method while running
+   Putting 10 TOhm on the ladder's taps alone made the operating point at ss
+   converge, and the same on every other node group did nothing, so the ladder
+   was the cause. It is now switched out by pdb_n while running, and its taps
+   are held at vlow, which a 0.25 nA copy of the reference (MLB) keeps one
+   source-gate voltage up. Switching the ladder by bias_ok instead failed the
+   operating point at tt and ss. With the switches at 0.5/1 and 0.3/1, every
+   battery ramp with pd high stopped at about 1.4 V ('timestep too small'),
+   because pdb_n rises and falls while the level shifter resolves and the
+   strong switches toggle the ladder in nanoseconds. The ties are 0.15/10.
+
+Weak DC start-up: still open
+   The start-up is armed in DC only by the leakage of MSA (about 10 fA at ss
+   0 C), so at ss the dead state is nearly a DC solution and the whole macro's
+   operating point needs the 10 TOhm shunt there. A grounded-gate PMOS that
+   conducts in DC draws 85 nA at ss and 1.3 uA at ff. A start-up stack ending
+   on vlow gave robust operating points but never raised vref above 18 mV at
+   ss. In the brown-out bench the reference dies in the dip at tt and ff and
+   restarts because the battery's return couples su up through CSU.
+
+Start-up stack overshoot at a pd edge: still open
+   MSW discharged the series start-up stack in about 1 ns and the inner nodes
+   overshot to 5.5 to 6.5 V through the channel charge of the next device.
+   Weaker MSW and MSE (0.3/4) brought it to 4.0 V, and a cascode (MLBC) on the
+   vlow copy took 3.35 V off MLB. A sub-nanosecond 3.35 V remains on MSVL3 at
+   ff. A 50 fF MIM on the kick node cured a 4.45 V spike there but broke the
+   operating point at every corner, because the MIM model's series resistor
+   hangs on a femtosiemens node. A transmission gate on the start-up gates met
+   both stress rows at ff but lost the start at ss.
+
+Counter flip-flop metastable at power-up
+   rst_n rose with vreg at power-up because the timer's inverter output lagged
+   the rail, and with amp_ok also following the rail the counter's first
+   flip-flop went metastable and the stress deck stopped at 1.3 ms. The timer
+   capacitor CL3 now hangs from vreg, so rst_n stays low until the timer runs.
+
+Wake-up and power-on steps
+   At a 0.5 us step the wake-up stopped entering the 50 us pd pulse at ss, and
+   the 10 us battery ramp stopped likewise. Both decks run at 0.25 us on the
+   one integration setting, and the wake-up deck's pd edges take 100 ns.
 
 Oscillator core
 ---------------
+
+Second balance at ff 70 C
+   With each trial settled, the old loop (K B = 6) read its least negative
+   resistance, 115 kOhm, near 324 nA at ff, above the crystal's 80 kOhm,
+   and above about 340 nA the bias jumped to a state with vs near 850 mV.
+   A 120 ms start-up from 30 mV passed 326 mV still rising. The loop is now
+   K B = 4 (M3 as two units, degeneration segments of 155 um, so the start-up
+   current is unchanged), and the same start-up settles near 280 mV with
+   mean(xi) flat. A higher balance still exists.
+
+Detector kick that never turned off
+   The replica's start-up kick from ib_ampok, first through a four-device
+   stack, stopped the wake-up at ss (the stack's nodes float in power-down).
+   Thin-oxide kick devices leaked 1 nA at ff 70 C with 4 mV of VGS, so the
+   kick never stopped. The kick devices are single thick-oxide transistors.
+   With MKD at W1/L1 the whole macro's operating point at tt failed to
+   converge; at W1/L4 it converges at every corner.
+
+Replica feed and the duty
+   With M7R at W0.15/L4.25 the duty fell to 33 % at ss, because a 0.15 um
+   device does not scale by W/L against M6. At W0.3/L6.5 the wake-up stopped
+   at ss under every integration setting. M7R is W0.3/L8.5.
+
+Mirror headroom
+   The mirror at W1/L8 reached an inversion coefficient of 1.7 at ff and needed
+   136 mV. At W2/L4 it needs 123 to 128 mV at ff. Longer cascodes or mirror
+   devices moved the figure by 1 mV at most; the floor for this loop is about
+   3.5 UT across an ideal weak-inversion mirror.
+
 
 Thin-oxide core NMOS
    The sg13_lv NMOS carries 10 nA at a VGS of only 40 to 130 mV over corners,
@@ -211,3 +291,49 @@ Regenerative restorer stopped the simulator
    under both integration methods. The feedback device was removed. The
    restorer NMOS is thick oxide so its threshold sits near the middle of the
    replica swing.
+
+Fast clock stages stop the search
+   Two thick-oxide stages on vreg give clk edges of 2 to 5 ns and 0.2 to
+   0.3 nA of crowbar in the counter's first flip-flop, but each stops steady's
+   first trial with 'timestep too small' at xi under its trapezoidal settings,
+   and stopped the long start-up at 22.8 ms. The slow stage stays until the
+   searches can resolve nanosecond edges.
+
+Counter flip-flop in the macro's transient
+   With the kit's sg13g2_dfrbp_1 on vreg, the macro's operating point fell into
+   the dead state, and with the operating point held every run stopped with
+   'timestep too small' at xi within 64 us. The flip-flop on an ideal copy of
+   clk ran, on the macro's clk it stopped. steady now drives it from the
+   recorded clk in a deck of its own and adds its supply current to ibat.
+
+Layout
+------
+
+MIM units limited to 30 um
+   Magic's cap_cmim generator draws at most 30 by 30 um, so the 6 pF and 5 pF
+   capacitors are arrays of 28 um units (1.2 pF), and the schematic lists the
+   same units so that LVS compares like with like. C_LF is 8 units (9.6 pF),
+   5 % under its first value.
+
+Narrow devices crowd their gate contacts
+   The generator's drain and source vias on devices narrower than 0.25 um sit
+   0.16 um from the gate contact's metal (M1.b, 0.18 um). Such devices are
+   generated without those vias, and the layout script puts its own via beside
+   each contact strip, on the side away from the gate.
+
+Wells of different nets merged
+   With 1.2 um between guard rings, the wells of M2 (on vs) and M9 (on xi) met
+   and LVS shorted xi to vs. The rings stand 2.5 um apart.
+
+Bottom plates on one sheet
+   One Metal5 sheet under every MIM unit broke the slit rule (no Metal5 wider
+   than 30 um without slits). The bottom plates are joined by 3 um bridges.
+
+Resistor markers
+   Magic writes rhigh without EXTBlock and nSD, so LVS found no resistor. A
+   KLayout script adds both over each resistor's poly. The replica's 80-segment
+   resistor drawn by Magic's own snake failed six resistor rules at its last
+   head, so it is the kit's own rhigh cell (w 0.5 um, l 155 um, 79 bends), read
+   into Magic as it is. Magic places a read cell by its origin, not its box,
+   which first left both ends of that resistor unconnected.
+

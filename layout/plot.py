@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1200, 520
+WIDTH, HEIGHT = 760, 640
 
 
 def main(gds, png):

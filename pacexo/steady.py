@@ -39,6 +39,7 @@ FINAL_SETTLED_V = 1e-3
 FINAL_RUNS = 3
 
 LOAD_CAP_F = 6.1e-12
+SETTLED_BIAS_NA = 1.0       # core current with vgdc held at its settled level, live above this
 MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motional current over gx
 
 # Balance found by this search at each corner with --samples 0 (225.2, 192.0 and 465.9 nA);
@@ -54,14 +55,21 @@ BALANCE_A = {
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
 # tests/test_crystal.py); a stalled run is repeated with a 10 uV vntol for the microvolt
 # nodes, then with KLU's pivoting.
+# itl1=1000: a restart's operating point on the drawn core needs more than the default 100
+# Newton iterations, after which gmin and source stepping fail (doc/failures.rst)
+# Newton aids for a restart's operating point, tried in turn: extra options, and whether the
+# live operating point is the starting guess
+RESTART_AIDS = (("", True), ("klu", True), ("", False), ("klu", False), ("itl1=5000", False))
 OPTION_SETS = (
-    ".option method=trap reltol=1e-4",
-    ".option method=trap reltol=1e-4 vntol=1e-5",
-    ".option method=trap reltol=1e-4 klu vntol=1e-5",
+    ".option method=trap reltol=1e-4 itl1=1000",
+    ".option method=trap reltol=1e-4 itl1=1000 vntol=1e-5",
+    ".option method=trap reltol=1e-4 itl1=1000 klu vntol=1e-5",
 )
 
 # Slow nodes that a restart holds in its operating point, and the crystal's two states
-STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)")
+# vreg is held too: with the rail free, the restart's operating point can fall into the dead
+# state (vreg 0.12 V at tt_3v3_27c, doc/failures.rst)
+STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.vreg)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
@@ -166,22 +174,54 @@ class Bench:
         control = [".control", "set num_threads=1", "op"]
         control += ['echo "%s = $&%s"' % (name, node) for name, node in probes.items()]
         control += ["let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"',
-                    ".endc", ".end"]
-        text = "\n".join(lines + control).replace(spice.OPTIONS_MARK, OPTION_SETS[0]) + "\n"
-        log = spice.run(text, self.folder, "op")
-        value = {name: spice.log_value(log, name) for name in list(probes) + ["ibias_na"]}
+                    "wrnodev live_nodes.txt", ".endc", ".end"]
+        text = "\n".join(lines + control)
+        # Sparse's pivoting lands in the dead state on most mismatch samples of the drawn core
+        # at tt_3v3_27c, where KLU finds the live one; either is ngspice's own operating point
+        for attempt, solver in enumerate(("", " klu")):
+            deck = text.replace(spice.OPTIONS_MARK, OPTION_SETS[0] + solver) + "\n"
+            (self.folder / "live_nodes.txt").unlink(missing_ok=True)
+            log = spice.run(deck, self.folder, "op%d" % attempt)
+            value = {name: spice.log_value(log, name) for name in list(probes) + ["ibias_na"]}
+            if value["vreg_v"] >= transient.LIVE_RAIL_V and value["ibias_na"] >= transient.LIVE_BIAS_NA:
+                break
+            print("operating point dead (vreg %.3f V) with solver %d" % (value["vreg_v"], attempt),
+                  flush=True)
         transient.require_live(value["vreg_v"], value["ibias_na"], "op")
+        self.write_guess()
         print("operating point: vreg %.3f V, start-up bias %.1f nA"
               % (value["vreg_v"], value["ibias_na"]), flush=True)
         return State.at_rest({node: value["node%d" % index]
                               for index, node in enumerate(STATE_NODES)})
 
-    def deck(self, state, current, cycles, battery, step):
+    def write_guess(self, dump_name="live_nodes.txt"):
+        """Keep node voltages as the next restart's starting guess for Newton.
+
+        A restart's operating point, with the slow nodes held by .ic, failed gmin and source
+        stepping from ngspice's own guess and fell into the dead state (doc/failures.rst).
+        The guess is the free operating point just checked live, or the last solution of the
+        latest live run, whose inner bias nodes lie near the restart's; it sets no state.
+        """
+        dump = self.folder / dump_name
+        if not dump.is_file():
+            raise spice.SimulationError("%s: ngspice wrote no node voltages" % dump_name)
+        lines = [line.replace(".ic ", ".nodeset ", 1) for line in dump.read_text().splitlines()
+                 if line.startswith(".ic ")]
+        if not lines:
+            raise spice.SimulationError("op: no node voltage in %s" % dump)
+        self.guess = self.folder / (dump_name.split("_")[0] + ".nodeset")
+        self.guess.write_text("\n".join(lines) + "\n")
+
+    def deck(self, state, current, cycles, battery, step, aid=("", True)):
+        extra, guess = aid
         # half a cycle spare, since the trapezoidal rule runs slow at the search step
-        stop = (cycles + 0.5) / self.frequency
+        stop = (cycles + 0.5) / self.frequency if cycles else 2 * step
         # The .ic restores a state of the circuit's own transient; the free operating point
         # was checked live in operating_point()
-        lines = ["steady run"] + self.circuit(battery) + [
+        lines = ["steady run"] + self.circuit(battery)
+        if guess:
+            lines.append(".include %s" % self.guess)
+        lines += [
             state.ic(current),
             ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
@@ -195,21 +235,45 @@ class Bench:
             "wrdata edges.txt v(clk)",
             "linearize %s" % " ".join(VECTORS),
             "wrdata trial.txt %s" % " ".join(VECTORS),
+            "wrnodev end_nodes.txt",
             ".endc",
             ".end",
         ]
-        return "\n".join(lines) + "\n"
+        text = "\n".join(lines) + "\n"
+        return text.replace(spice.OPTIONS_MARK, spice.OPTIONS_MARK + "\n.option " + extra) if extra else text
+
+    def live_aid(self, state, current, battery, step, name):
+        """Pick the first Newton aid with which the restart's operating point is live.
+
+        Which one converges changes from restart to restart on the drawn core, and a failed
+        operating point silently becomes ngspice's transient one, in the dead state.
+        """
+        for index, aid in enumerate(RESTART_AIDS):
+            (self.folder / "trial.txt").unlink(missing_ok=True)
+            spice.run_robust(self.deck(state, current, 0, battery, step, aid), self.folder,
+                             "%s_op%d" % (name, index), OPTION_SETS)
+            vreg = spice.read_table(self.folder / "trial.txt", VECTORS)["v(xtop.vreg)"][0]
+            if vreg >= transient.LIVE_RAIL_V:
+                return aid
+            print("  %s: restart operating point dead (vreg %.3f V) with aid %d"
+                  % (name, vreg, index), flush=True)
+        raise spice.SimulationError("%s: every restart operating point was dead" % name)
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
             skip=SKIP_CYCLES):
         """One restart from state at the given motional current, read after skip cycles."""
+        aid = self.live_aid(state, current, battery, step, name)
         for output in ("trial.txt", "edges.txt"):
             (self.folder / output).unlink(missing_ok=True)
-        spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
-                         OPTION_SETS)
+        spice.run_robust(self.deck(state, current, cycles, battery, step, aid), self.folder,
+                         name, OPTION_SETS)
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
         edges = spice.read_table(self.folder / "edges.txt", ["v(clk)"])
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
+        if table["v(xtop.vreg)"][0] < transient.LIVE_RAIL_V:
+            raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
+                                        % (name, table["v(xtop.vreg)"][0]))
+        self.write_guess("end_nodes.txt")
         self.counted += 1
         return Reading(table, cycles, skip, edges)
 
@@ -433,8 +497,19 @@ def oscillation_frequency(lm, cm, reactance, guess):
 
 def ac_frequency(bench, vbat, vgdc, name):
     """Frequency from the .ac impedance at vgdc through the pulling equation."""
-    log = spice.run(impedance_deck(bench, vbat, vgdc, bench.frequency), bench.folder, name)
-    transient.require_live(spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na"), name)
+    # vgdc is held at its settled level, so the core carries the settled bias (about 10 nA at
+    # ss_1v8_0c), not the start-up bias that the liveness threshold is set for; KLU is the
+    # second try, as for the free operating point
+    deck = impedance_deck(bench, vbat, vgdc, bench.frequency)
+    for attempt, solver in enumerate(("", ".option klu\n")):
+        log = spice.run(deck.replace(".control\n", solver + ".control\n", 1), bench.folder,
+                        "%s%d" % (name, attempt))
+        vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
+        if vreg >= transient.LIVE_RAIL_V and ibias >= SETTLED_BIAS_NA:
+            break
+    if vreg < transient.LIVE_RAIL_V or ibias < SETTLED_BIAS_NA:
+        raise spice.SimulationError("%s: the operating point is not live (vreg %.3f V, core "
+                                    "bias %.3g nA)" % (name, vreg, ibias))
     reactance = spice.log_value(log, "reactance")
     return oscillation_frequency(bench.lm, bench.cm, reactance, bench.frequency), reactance
 

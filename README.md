@@ -18,12 +18,13 @@ core draws only the current that the crystal needs.
                                   └─► out_stage ◄─ xi ─► replica ─► restorer ─► clk
 ```
 
-This is a first cut: every analog block is on transistors, and every
-transistor row of the specification runs its bench and prints a figure at the
-typical, slow and fast corners. The fast corner still misses the amplitude
-rows, and the layout, the Python model, the clock_ok counter with its flow,
-and the datasheet are not done yet. `signoff/pending` lists every row and part
-that is not met or not built, with its figure and reason.
+Every analog block is on transistors, and the oscillator core (xo_core: the
+Pierce core, the amplitude loop, the low-pass buffer and their capacitors) is
+drawn in Magic and simulated from its extracted netlist in every bench. The
+regulator, the power-down control and the output stage are simulated from their
+schematics. The Python model, the clock_ok counter with its flow, and the
+datasheet are not done yet. `signoff/pending` lists every row and part that is
+not met or not built, with its figure and reason.
 
 ## Results
 
@@ -83,8 +84,9 @@ CPU-minutes), so the sign-off sits close to its 150 CPU-minute budget.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off tool that the
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic,
+KLayout's Python module (in `$PYTHON_EXE`), Python 3 with numpy, scipy and
+pytest, and `signoff`, the sign-off tool that the
 project needs. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
 on the pending list, `signoff/pending`.
@@ -99,14 +101,37 @@ Run the tests and the whole sign-off as CI does:
 
 `.ci/run` installs the packages and then calls `make ci`.
 
+## The drawn core
+
+`layout/xo_core.tcl` draws xo_core in Magic in batch (`make layout`, about
+2 s) with the kit's device generators and explicit wires. The devices stand
+in four rows, each in its own guard ring. Drains and sources rise on Metal3 to
+one Metal4 track per net above their row, gates and rings fall to one track
+per net below it, and a net with tracks in several places is joined by a
+Metal5 column at the left. The M1/M3 pair, its start-up replica and the
+loop's mirror stand in common centroid between dummies. The 35 MIM units
+(28 um, 1.2 pF each) stand in columns above the rows, with their bottom plates
+on vss. The replica's 80-segment resistor is the kit's own rhigh cell, which
+`layout/resistor_cell.py` writes with KLayout for Magic to read.
+`layout/mark_resistors.py` adds the rhigh markers that Magic leaves out of its
+GDS, and `make picture` redraws `doc/layout.png`.
+
+![xo_core layout](doc/layout.png)
+
+`signoff/xo_core.toml` judges the drawn core alone: the kit's DRC deck, LVS
+against `build/spice/xo_core.spice` (its three leaves and `spice/xo_core.sp`),
+extraction, and negative_resistance from .ac on the extracted core at five
+corners, with the bias blocks simulated beside it from their schematics.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | blocks/ | xschem leaf cells, one block a file |
-| spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo |
-| benches/ | ngspice decks and the crystal fixture |
-| pacexo/ | measurement code and command benches (settled-state search, ripple, line, wake-up, power-on, stress) |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code; tests/faults holds planted faults |
-| doc/ | design review and design failures |
+| spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo, and the counter's first flip-flop as a load |
+| layout/ | the Magic script of xo_core and its KLayout helpers |
+| benches/ | ngspice decks, the crystal fixture, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
+| pacexo/ | measurement code, the search benches (settled state, ripple, line) and the stress post script |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code and the device ranges; tests/faults holds planted faults |
+| doc/ | design review, design failures, the layout picture |
