@@ -96,6 +96,27 @@ Search trials read an unsettled bias
    row. The fit has a second order, each move is limited to 15 mV, and a
    trial stops when the predicted target stops moving.
 
+Restart operating points dead on the drawn core
+   With the extracted core in place, the operating point of a search restart
+   (the slow nodes held by .ic) failed Newton's method, gmin stepping and
+   source stepping at tt and ss, and ngspice's transient fallback left the
+   rail at 0.12 V, so the trial read a start-up from nothing and never settled.
+   The same decks on the schematic core converged. More Newton iterations
+   (itl1=1000) cured some restarts, and which restarts converged changed with
+   unrelated details. Each restart now takes the last solution of the previous
+   live run as its starting guess (.nodeset, which sets no state), and a short
+   probe of the restart's operating point tries KLU and the bare guess before
+   the full run. On 8 of 10 mismatch samples at tt the free operating point
+   itself was dead with Sparse and live with KLU, which is now its second try,
+   as for the impedance deck.
+
+Counter flip-flop in the stress bench
+   With the kit's flip-flop on rst_n, the stress deck stopped at ss 1.8 V 0 C
+   entering the 50 us pd pulse ('timestep too small' at xi), with 0.5 and
+   0.25 us steps, 100 ns pd edges, Gear or damped trapezoidal rules. Without
+   the flip-flop it runs through (hv 1.74 V, lv 1.09 V). The stress bench runs
+   without it for now.
+
 Regulator and power-down control
 --------------------------------
 
