@@ -144,6 +144,7 @@ class Bench:
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
         self.fixture = ROOT / "benches" / "crystal.inc"
         self.counted = 0
+        self.end_current = None
 
     def includes(self, top=True):
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
@@ -220,11 +221,15 @@ class Bench:
         # The .ic restores a state of the circuit's own transient; the free operating point
         # was checked live in operating_point()
         lines = ["steady run"] + self.circuit(battery)
-        if guess:
-            lines.append(".include %s" % self.guess)
+        if extra == "continue":
+            lines += [".include %s" % self.continuation(current),
+                      ".tran %g %g 0 %g uic" % (step, stop, step)]
+            extra = ""
+        else:
+            if guess:
+                lines.append(".include %s" % self.guess)
+            lines += [state.ic(current), ".tran %g %g 0 %g" % (step, stop, step)]
         lines += [
-            state.ic(current),
-            ".tran %g %g 0 %g" % (step, stop, step),
             ".control",
             "set num_threads=1",
             "save %s" % " ".join(VECTORS),
@@ -236,7 +241,7 @@ class Bench:
             "wrdata edges.txt v(clk)",
             "linearize %s" % " ".join(VECTORS),
             "wrdata trial.txt %s" % " ".join(VECTORS),
-            "wrnodev end_nodes.txt",
+            "wrnodev %s" % ("end_nodes.txt" if cycles else "probe_nodes.txt"),
             ".endc",
             ".end",
         ]
@@ -258,7 +263,30 @@ class Bench:
                 return aid
             print("  %s: restart operating point dead (vreg %.3f V) with aid %d"
                   % (name, vreg, index), flush=True)
+        if self.end_current:
+            print("  %s: continuing the last live run instead" % name, flush=True)
+            return ("continue", False)
         raise spice.SimulationError("%s: every restart operating point was dead" % name)
+
+    def continuation(self, current):
+        """Every node at the end of the last live run, the crystal's state scaled to current.
+
+        The fallback when no restart operating point is live: the run goes on from the last
+        live solution with uic, so no operating point is solved; the crystal's two state
+        nodes are scaled to the motional current asked for.
+        """
+        ratio = current / self.end_current
+        lines = []
+        for line in (self.folder / "end_nodes.txt").read_text().splitlines():
+            if not line.startswith(".ic "):
+                continue
+            node, value = line[4:].split("=")
+            if node.strip() in CRYSTAL_NODES:
+                line = ".ic %s = %.9g" % (node.strip(), float(value) * ratio)
+            lines.append(line)
+        path = self.folder / "continue.ic"
+        path.write_text("\n".join(lines) + "\n")
+        return path
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
             skip=SKIP_CYCLES):
@@ -276,7 +304,9 @@ class Bench:
                                         % (name, table["v(xtop.vreg)"][0]))
         self.write_guess("end_nodes.txt")
         self.counted += 1
-        return Reading(table, cycles, skip, edges)
+        reading = Reading(table, cycles, skip, edges)
+        self.end_current = reading.motional_current()
+        return reading
 
     def settle(self, state, current, name, battery="dc {vdd}"):
         """Restart at current until the bias settles; each restart starts from the asymptote.
