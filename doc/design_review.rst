@@ -178,7 +178,9 @@ the review of the first whole circuit.
        balance on its regulating branch at ff, and a 120 ms start-up from 30 mV
        (startup_long) passed 326 mV still rising. The loop is now K B = 4 with
        the same start-up current, and the same start-up settles near 280 mV.
-       A higher balance still exists.
+       On the drawn core the settled trials at ff read 84 kOhm at 314 nA, just
+       above the crystal's 80 kOhm, so the search still ends on the second
+       balance near 427 nA, and steady now starts ff there.
      - steady rows gate_swing, clock_duty and amp_ok_settled at ff_3v6_70c (on
        the pending list while they miss); ``make startup-long``
    * - R15

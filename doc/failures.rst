@@ -108,7 +108,12 @@ Restart operating points dead on the drawn core
    probe of the restart's operating point tries KLU and the bare guess before
    the full run. On 8 of 10 mismatch samples at tt the free operating point
    itself was dead with Sparse and live with KLU, which is now its second try,
-   as for the impedance deck.
+   as for the impedance deck. At ss every aid still left one restart dead, so
+   a restart that finds no live operating point goes on from the last live
+   run's full state with uic, its crystal state scaled to the new current,
+   and solves no operating point at all. Sample 7 of the mismatch run stays
+   dead with both solvers, and sample 2's first trial did not settle in eight
+   runs (CI run of b9b9661).
 
 Counter flip-flop in the stress bench
    With the kit's flip-flop on rst_n, the stress deck stopped at ss 1.8 V 0 C

@@ -28,59 +28,60 @@ not met or not built, with its figure and reason.
 
 ## Results
 
-Figures from the CI run of commit 4d4042e (`.ci/run` on a clean clone with an
-empty HOME, every bench at every corner, schematic netlists, no layout). Each
-names its bench and corner. Rows on `signoff/pending` are marked open.
+Figures from the clean-clone CI run of commit 40e60c5 (`.ci/run` with an empty
+HOME, the drawn core extracted in every bench), except where a row names the
+CI run of e4eaf5e, which had the same circuit and benches but for the search's
+restarts. Rows on `signoff/pending` are marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
-| supply_current | at most 80 nA at tt | 44.5 nA | (33.8 nA) | (307 nA) | steady | met |
-| clock_typical | 32775 to 32841 Hz at tt | 32785.1 Hz | | | steady | met |
-| clock | 32775 to 32841 Hz | 32785.1 Hz | 32785.6 Hz | 32807.2 Hz | steady | met |
-| gate_swing | 100 to 300 mV | 240 mV | 195 mV | 450 mV | steady | open |
-| clock_duty | 40 to 60 % | 52.6 % | 42.0 % | 21.8 % | steady | open |
-| clock_swing | at least 95 % | 100.1 % | 100.1 % | 100.0 % | steady | met |
-| gate_swing_mismatch | 100 to 300 mV, 10 samples | 229 to 260 mV | | | steady | met |
-| clock_duty_mismatch | 40 to 60 %, 10 samples | 51.2 to 55.4 % | | | steady | met |
-| clock_swing_mismatch | at least 95 %, 10 samples | 100.1 % | | | steady | met |
-| powerdown_current | at most 10 nA at 70 C | 0.37 nA | 0.015 nA | 2.40 nA | powerdown | met |
-| negative_resistance | at least 240 kOhm | 419 kOhm | 307 kOhm | 581 kOhm | rneg | met |
-| period_ripple | at most 1 ppm | 0.61 ppm | 0.04 ppm | 1.34 ppm | ripple | open |
-| frequency_line | at most 3 ppm | 0.07 ppm | 0.01 ppm | 0.27 ppm | line | met |
-| wakeup_rail | at most 5 ms | 1.06 ms | 1.57 ms | 0.45 ms | wakeup | met |
-| wakeup_bias | at most 5 ms | 2.81 ms | 4.53 ms | 1.71 ms | wakeup | met |
-| wakeup_start | at least 10 nA | 43.0 nA | 29.1 nA | 78.9 nA | wakeup | met |
-| wakeup_reference | at least 1 nA | 2.37 nA | 1.58 nA | 3.99 nA | wakeup | met |
-| poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 77.8 nA | poweron | met |
-| poweron_reference | at least 1 nA | 2.33 nA | 1.57 nA | 3.94 nA | poweron | met |
-| regulator_stability | at least 45 deg | 67.6 deg | 73.9 deg | 61.1 deg | regloop | met |
-| buffer_stability | at least 60 deg | 89.9 deg | 90.0 deg | 90.1 deg | bufloop | met |
-| wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.27 V | 1.23 V | wakeup | met |
-| poweron_rail_peak (project) | at most 1.4 V | 1.25 V | 1.29 V | 1.34 V | poweron | met |
-| ripple_step_agreement (project) | at most 0.1 ppm | 0.18 ppm | 0.10 ppm | 0.24 ppm | ripple | open |
-| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 0.0 | steady | open |
-| amp_ok_settled_mismatch (project) | at least 0.9 of vreg, 10 samples | 1.0 | | | steady | met |
-| amp_ok_startup (project) | at most 0.1 of vreg | 0.0 | 1.0 | 0.0 | wakeup | open |
-| mirror_headroom (project) | at most 100 mV | 550 mV | 432 mV | 335 mV | steady | open |
-| stress_thick_oxide (project) | at most 3.3 V | 13.3 V | 2.4 V | 14.5 V | stress | open |
-| stress_thin_oxide (project) | at most 1.5 V | 5.3 V | 3.5 V | 5.0 V | stress | open |
+| supply_current | at most 80 nA at tt | 75.2 nA (48.5 macro, 26.8 flip-flop) | (49.2 nA) | (425 nA) | steady | met |
+| clock_typical | 32775 to 32841 Hz at tt | 32793.8 Hz | | | steady | met |
+| clock | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32801.6 Hz | steady | met |
+| gate_swing | 100 to 300 mV | 199.9 mV | 180.2 mV | 378.8 mV | steady | open |
+| clock_duty | 40 to 60 % | 48.7 % | 45.0 % | 9.3 % | steady | open |
+| clock_swing | at least 95 % | 100.1 % | 100.3 % | 99.9 % | steady | met |
+| negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
+| frequency_line | at most 3 ppm | | | 0.06 ppm | line | met |
+| wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
+| wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
+| wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
+| poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 78.1 nA | poweron | met |
+| regulator_stability | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | regloop | met |
+| buffer_stability | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | bufloop | met |
+| powerdown_current (e4eaf5e) | at most 10 nA at 70 C | | 0.018 nA | 2.40 nA | powerdown | met |
+| wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.36 V | 1.22 V | wakeup | met |
+| poweron_rail_peak (project) | at most 1.4 V | 1.24 V | 1.26 V | 1.23 V | poweron | met |
+| brownout_rail, brownout_bias (project, e4eaf5e) | at most 5 ms | 0 ms | 0 ms | 0 ms | brownout | met |
+| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 9.5e-8 | steady | open |
+| amp_ok_startup (project) | at most 0.1 of vreg | 4.4e-9 | 2.9e-8 | 3.2e-8 | wakeup | met |
+| vs_drift (project) | at most 1 mV | 0.47 mV | 0.26 mV | 0.21 mV | steady | met |
+| clk_edge (project) | at most 10 ns | 259 ns | 335 ns | 108 ns | steady | open |
+| mirror_headroom (project, e4eaf5e) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
+| stress_thick_oxide (project, e4eaf5e) | at most 3.3 V | 3.09 V | | 3.35 V | stress | open |
+| stress_thin_oxide (project, e4eaf5e) | at most 1.5 V | 1.31 V | | 1.31 V | stress | met |
 
 The supply current at ss and ff is printed in parentheses because its row
-holds only at tt. The frequency_line figures still take the settled bias from
-one first-guess trial at each battery level, not from the energy-balance
-search, and the ripple figures stand only once ripple_step_agreement is met.
-The planted fault (a degeneration segment of the amplitude loop drawn ten
-times too long) is caught by negative_resistance in the same run.
+holds only at tt. It includes the counter's first flip-flop, which steady runs
+in a deck of its own on the recorded clk: with clk's slow edges it draws 27 nA
+at tt. At ss the stress bench stalled in the CI run of e4eaf5e, when it still
+carried that flip-flop; without it a design run read 1.74 V and 1.09 V.
+Three of the ten mismatch samples at tt gave no figure (a dead operating point
+with both solvers, a first trial that did not settle, an impedance deck that
+stopped), so the mismatch rows are open. The ripple rows and the remaining
+line figures were still running when this was written.
 
-The model, the clock_ok counter and its flow, and the layout are not built, so
-their rows (model_swing, startup_time, logic_*, flow_*) have no bench yet.
+xo_core's own sign-off (`signoff/xo_core.toml`) gave SIGNOFF PASS in the CI
+run of e4eaf5e: drc, lvs and pex on the drawn core (103,810 um2), and
+negative_resistance from .ac on its extracted netlist at its five corners
+(299 to 575 kOhm in a run of the same layout). The planted layout fault (the
+load capacitor on xi drawn one unit short) was caught by lvs, and the planted
+circuit fault (a degeneration segment drawn ten times too long in the
+schematic and the layout alike) by negative_resistance, in that run.
 
-The whole `.ci/run` of that commit (package installation, netlisting, the
-pytest tests and `signoff run signoff/pacexo.toml`) took 1141 s of wall time
-and 8062 s of user CPU time, about 134 CPU-minutes, on an 8-core machine. The
-CI run of e4f3686, which only moved the shunt option into one file, gave the
-same figures in 1258 s of wall time and 8725 s of user CPU time (145
-CPU-minutes), so the sign-off sits close to its 150 CPU-minute budget.
+The CI run of e4eaf5e took 43 minutes of wall time and 171 CPU-minutes on an
+8-core machine, over the 150 CPU-minute budget: the search restarts cost more
+than the first landing's pumped trials.
 
 ## Getting started
 
