@@ -42,7 +42,9 @@ restarts. Rows on `signoff/pending` are marked open.
 | clock_duty | 40 to 60 % | 48.7 % | 45.0 % | 9.3 % | steady | open |
 | clock_swing | at least 95 % | 100.1 % | 100.3 % | 99.9 % | steady | met |
 | negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
-| frequency_line | at most 3 ppm | | | 0.06 ppm | line | met |
+| frequency_line | at most 3 ppm | 0.30 ppm | | 0.06 ppm | line | met |
+| period_ripple | at most 1 ppm | 0.014 ppm | | 0.015 ppm | ripple | met |
+| ripple_step_agreement (project) | at most 0.1 ppm | 0.037 ppm | | 0.033 ppm | ripple | met |
 | wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
 | wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
 | wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
@@ -57,19 +59,18 @@ restarts. Rows on `signoff/pending` are marked open.
 | amp_ok_startup (project) | at most 0.1 of vreg | 4.4e-9 | 2.9e-8 | 3.2e-8 | wakeup | met |
 | vs_drift (project) | at most 1 mV | 0.47 mV | 0.26 mV | 0.21 mV | steady | met |
 | clk_edge (project) | at most 10 ns | 259 ns | 335 ns | 108 ns | steady | open |
-| mirror_headroom (project, e4eaf5e) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
-| stress_thick_oxide (project, e4eaf5e) | at most 3.3 V | 3.09 V | | 3.35 V | stress | open |
-| stress_thin_oxide (project, e4eaf5e) | at most 1.5 V | 1.31 V | | 1.31 V | stress | met |
+| mirror_headroom (project) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
+| stress_thick_oxide (project) | at most 3.3 V | 3.09 V | 1.74 V | 3.34 V | stress | open |
+| stress_thin_oxide (project) | at most 1.5 V | 1.26 V | 1.09 V | 1.28 V | stress | met |
 
 The supply current at ss and ff is printed in parentheses because its row
 holds only at tt. It includes the counter's first flip-flop, which steady runs
 in a deck of its own on the recorded clk: with clk's slow edges it draws 27 nA
-at tt. At ss the stress bench stalled in the CI run of e4eaf5e, when it still
-carried that flip-flop; without it a design run read 1.74 V and 1.09 V.
+at tt. The stress bench runs without that flip-flop, which stopped it at ss.
 Three of the ten mismatch samples at tt gave no figure (a dead operating point
 with both solvers, a first trial that did not settle, an impedance deck that
-stopped), so the mismatch rows are open. The ripple rows and the remaining
-line figures were still running when this was written.
+stopped), so the mismatch rows are open. The ripple and line figures at ss were
+still running when this was written.
 
 xo_core's own sign-off (`signoff/xo_core.toml`) gave SIGNOFF PASS in the CI
 run of e4eaf5e: drc, lvs and pex on the drawn core (103,810 um2), and
