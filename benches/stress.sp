@@ -5,9 +5,8 @@ device voltages over power-down, wake-up and power-on
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 
-* Battery ramp with pd high, release at 1 ms, a 50 us pd pulse at 4 ms (100 ns edges), run on
-* to 7 ms;
-* the control block reruns with pd low on a 10 us battery ramp
+* Battery ramp with pd high, release at 1 ms, a 50 us pd pulse at 4 ms with 100 ns edges, on
+* to 7 ms; the control block reruns with pd low on a 10 us battery ramp
 vbat_source supply 0 pwl(0 0 0.1m {vdd})
 rbat supply vbat 10
 vpd_source pd_drive 0 pwl(0 0 0.1m {vdd} 1m {vdd} 1.0001m 0 4m 0 4.0001m {vdd} 4.05m {vdd} 4.0501m 0)

@@ -115,6 +115,23 @@ Restart operating points dead on the drawn core
    dead with both solvers, and sample 2's first trial did not settle in eight
    runs (CI run of b9b9661).
 
+   That fallback continued the previous run, not the restart's state. At ss
+   every restart fell back, so the search's moves were lost (a trial ran
+   eight runs with its target still moving 10 to 16 mV), and the ripple pair's
+   quiet 10 ns run continued the 20 ns ripple run, which gave 8.25 ppm with
+   its two steps 6.2 ppm apart (CI run of 40e60c5). Continuing from the end
+   of the last run with only the slow nodes replaced by the restart's state
+   did not work either: the capacitor plates on extracted nodes beside xi, xo
+   and vs kept the old state, and vs drifted 16 mV in every run at ss and
+   50 mV at tt. The cause of the dead restarts was the regulator: with only a
+   guess, its reference fell into the zero-current state, whose start-up is
+   armed in DC only by leakage at ss (see "Weak DC start-up"). Each restart
+   now holds the regulator's nodes (.ic) at the last live solution as well as
+   the core's slow nodes, so its operating point only solves the core; at ss
+   the first trial then settled in five runs with no dead restart (steady at
+   ss_1v8_0c on this change). The ripple pair now both continue one and the
+   same settled run.
+
 Counter flip-flop in the stress bench
    With the kit's flip-flop on rst_n, the stress deck stopped at ss 1.8 V 0 C
    entering the 50 us pd pulse ('timestep too small' at xi), with 0.5 and

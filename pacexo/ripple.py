@@ -53,6 +53,7 @@ def main(argv):
               "from the .ac impedance" % (current * 1e9, reading.frequency(), predicted), flush=True)
 
         # Run each pair from that state, quiet battery first
+        bench.anchor()
         changes = []
         for step in STEPS_S:
             tag = "%dns" % round(step * 1e9)

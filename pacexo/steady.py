@@ -61,6 +61,7 @@ BALANCE_A = {
 # Newton aids for a restart's operating point, tried in turn: extra options, and whether the
 # live operating point is the starting guess
 RESTART_AIDS = (("", True), ("klu", True), ("", False), ("klu", False), ("itl1=5000", False))
+SOLVERS = ("", ".option klu")
 OPTION_SETS = (
     ".option method=trap reltol=1e-4 itl1=1000",
     ".option method=trap reltol=1e-4 itl1=1000 vntol=1e-5",
@@ -72,6 +73,7 @@ OPTION_SETS = (
 # state (vreg 0.12 V at tt_3v3_27c, doc/failures.rst)
 STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.vreg)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
+REGULATOR = "xtop.xregulator"
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
            "v(im)", "v(vc)"]
@@ -94,6 +96,22 @@ def balance_guess():
     print("no committed balance for corner '%s': the climb starts from tt_3v3_27c's" % corner,
           flush=True)
     return BALANCE_A["tt_3v3_27c"]
+
+
+def live_log(deck, folder, name, live, solvers=SOLVERS):
+    """Run an operating-point deck with Sparse, then with KLU, until its log reads live.
+
+    On most mismatch samples of the drawn core at tt_3v3_27c Sparse's pivoting lands in the
+    dead state where KLU finds the live one; either is ngspice's own operating point.  The
+    deck holds spice.OPTIONS_MARK where the solver goes; solvers may add further tries.  The
+    last log is returned either way.
+    """
+    for attempt, solver in enumerate(solvers):
+        log = spice.run(deck.replace(spice.OPTIONS_MARK, solver), folder, "%s%d" % (name, attempt))
+        if live(log):
+            break
+        print("%s: operating point dead with solver %d" % (name, attempt), flush=True)
+    return log
 
 
 class State:
@@ -145,6 +163,7 @@ class Bench:
         self.fixture = ROOT / "benches" / "crystal.inc"
         self.counted = 0
         self.end_current = None
+        self.anchored = False
 
     def includes(self, top=True):
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
@@ -177,18 +196,16 @@ class Bench:
         control += ['echo "%s = $&%s"' % (name, node) for name, node in probes.items()]
         control += ["let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"',
                     "wrnodev live_nodes.txt", ".endc", ".end"]
-        text = "\n".join(lines + control)
-        # Sparse's pivoting lands in the dead state on most mismatch samples of the drawn core
-        # at tt_3v3_27c, where KLU finds the live one; either is ngspice's own operating point
-        for attempt, solver in enumerate(("", " klu")):
-            deck = text.replace(spice.OPTIONS_MARK, OPTION_SETS[0] + solver) + "\n"
-            (self.folder / "live_nodes.txt").unlink(missing_ok=True)
-            log = spice.run(deck, self.folder, "op%d" % attempt)
-            value = {name: spice.log_value(log, name) for name in list(probes) + ["ibias_na"]}
-            if value["vreg_v"] >= transient.LIVE_RAIL_V and value["ibias_na"] >= transient.LIVE_BIAS_NA:
-                break
-            print("operating point dead (vreg %.3f V) with solver %d" % (value["vreg_v"], attempt),
-                  flush=True)
+        deck = "\n".join(lines + control).replace(
+            spice.OPTIONS_MARK, OPTION_SETS[0] + "\n" + spice.OPTIONS_MARK) + "\n"
+
+        def live(log):
+            return (spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
+                    and spice.log_value(log, "ibias_na") >= transient.LIVE_BIAS_NA)
+
+        (self.folder / "live_nodes.txt").unlink(missing_ok=True)
+        log = live_log(deck, self.folder, "op", live)
+        value = {name: spice.log_value(log, name) for name in list(probes) + ["ibias_na"]}
         transient.require_live(value["vreg_v"], value["ibias_na"], "op")
         self.write_guess()
         print("operating point: vreg %.3f V, start-up bias %.1f nA"
@@ -213,6 +230,16 @@ class Bench:
             raise spice.SimulationError("op: no node voltage in %s" % dump)
         self.guess = self.folder / (dump_name.split("_")[0] + ".nodeset")
         self.guess.write_text("\n".join(lines) + "\n")
+        # The regulator's own nodes are held at the same solution through the restart's
+        # operating point, which then only solves the core around its slow nodes: with the
+        # guess alone the reference fell into its zero-current state at ss_1v8_0c, where the
+        # start-up is armed in DC only by leakage (doc/failures.rst)
+        held = [line for line in dump.read_text().splitlines()
+                if line.startswith(".ic v(%s." % REGULATOR)]
+        if not held:
+            raise spice.SimulationError("op: no regulator node in %s" % dump)
+        self.held = self.folder / (dump_name.split("_")[0] + "_held.ic")
+        self.held.write_text("\n".join(held) + "\n")
 
     def deck(self, state, current, cycles, battery, step, aid=("", True)):
         extra, guess = aid
@@ -228,7 +255,8 @@ class Bench:
         else:
             if guess:
                 lines.append(".include %s" % self.guess)
-            lines += [state.ic(current), ".tran %g %g 0 %g" % (step, stop, step)]
+            lines += [".include %s" % self.held, state.ic(current),
+                      ".tran %g %g 0 %g" % (step, stop, step)]
         lines += [
             ".control",
             "set num_threads=1",
@@ -249,12 +277,13 @@ class Bench:
         return text.replace(spice.OPTIONS_MARK, spice.OPTIONS_MARK + "\n.option " + extra) if extra else text
 
     def live_aid(self, state, current, battery, step, name):
-        """Pick the first Newton aid with which the restart's operating point is live.
+        """Pick the first further Newton aid with which the restart's operating point is live.
 
         Which one converges changes from restart to restart on the drawn core, and a failed
-        operating point silently becomes ngspice's transient one, in the dead state.
+        operating point silently becomes ngspice's transient one, in the dead state.  Each
+        aid is tried on a run of two steps.
         """
-        for index, aid in enumerate(RESTART_AIDS):
+        for index, aid in enumerate(RESTART_AIDS[1:], start=1):
             (self.folder / "trial.txt").unlink(missing_ok=True)
             spice.run_robust(self.deck(state, current, 0, battery, step, aid), self.folder,
                              "%s_op%d" % (name, index), OPTION_SETS)
@@ -277,7 +306,7 @@ class Bench:
         """
         ratio = current / self.end_current
         lines = []
-        for line in (self.folder / "end_nodes.txt").read_text().splitlines():
+        for line in (self.folder / "last_live.txt").read_text().splitlines():
             if not line.startswith(".ic "):
                 continue
             node, value = line[4:].split("=")
@@ -290,23 +319,45 @@ class Bench:
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
             skip=SKIP_CYCLES):
-        """One restart from state at the given motional current, read after skip cycles."""
-        aid = self.live_aid(state, current, battery, step, name)
-        for output in ("trial.txt", "edges.txt"):
-            (self.folder / output).unlink(missing_ok=True)
-        spice.run_robust(self.deck(state, current, cycles, battery, step, aid), self.folder,
-                         name, OPTION_SETS)
-        table = spice.read_table(self.folder / "trial.txt", VECTORS)
+        """One restart from state at the given motional current, read after skip cycles.
+
+        The run starts with the first aid; only when it begins in the dead state are the
+        other aids probed and the run repeated with the first live one.
+        """
+        aid = ("continue", False) if self.anchored else RESTART_AIDS[0]
+        for attempt in range(2):
+            for output in ("trial.txt", "edges.txt"):
+                (self.folder / output).unlink(missing_ok=True)
+            spice.run_robust(self.deck(state, current, cycles, battery, step, aid), self.folder,
+                             name, OPTION_SETS)
+            table = spice.read_table(self.folder / "trial.txt", VECTORS)
+            if table["v(xtop.vreg)"][0] >= transient.LIVE_RAIL_V:
+                break
+            if attempt:
+                raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
+                                            % (name, table["v(xtop.vreg)"][0]))
+            print("  %s: restart operating point dead (vreg %.3f V) with aid 0"
+                  % (name, table["v(xtop.vreg)"][0]), flush=True)
+            aid = self.live_aid(state, current, battery, step, name)
         edges = spice.read_table(self.folder / "edges.txt", ["v(clk)"])
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
-        if table["v(xtop.vreg)"][0] < transient.LIVE_RAIL_V:
-            raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
-                                        % (name, table["v(xtop.vreg)"][0]))
         self.write_guess("end_nodes.txt")
         self.counted += 1
         reading = Reading(table, cycles, skip, edges)
-        self.end_current = reading.motional_current()
+        if not self.anchored:
+            (self.folder / "last_live.txt").write_text((self.folder / "end_nodes.txt").read_text())
+            self.end_current = reading.motional_current()
         return reading
+
+    def anchor(self):
+        """Start every later run from the last live run's full state, with no operating point.
+
+        Runs that must start alike, such as the ripple pair, then start from one and the same
+        settled solution, not each from the end of the one before: a restart through its own
+        operating point could fall into the dead state and continue the other run of the
+        pair (doc/failures.rst).
+        """
+        self.anchored = True
 
     def settle(self, state, current, name, battery="dc {vdd}"):
         """Restart at current until the bias settles; each restart starts from the asymptote.
@@ -502,6 +553,7 @@ def impedance_deck(bench, vbat, vgdc, frequency):
         "cpad_xi xi 0 {xtal_cpad}",
         "cpad_xo xo 0 {xtal_cpad}",
         spice.SHUNT,
+        spice.OPTIONS_MARK,
         ".control",
         "set num_threads=1",
         "op",
@@ -518,6 +570,28 @@ def impedance_deck(bench, vbat, vgdc, frequency):
     return "\n".join(lines) + "\n"
 
 
+def impedance_guess(bench):
+    """The last live run's inner node voltages as .nodeset lines under the flat deck's names.
+
+    xi and xo are left out: the deck ties them together for DC through vtest.
+    """
+    path = bench.folder / "last_live.txt"
+    if not path.is_file():
+        raise spice.SimulationError("no live run to take the impedance deck's guess from")
+    lines = []
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        node, value = (part.strip() for part in line[4:].split("="))
+        if node.startswith("v(xtop."):
+            lines.append(".nodeset v(%s = %s" % (node[len("v(xtop."):], value))
+        elif node == "v(clk)":
+            lines.append(".nodeset %s = %s" % (node, value))
+    guess = bench.folder / "impedance.nodeset"
+    guess.write_text("\n".join(lines) + "\n")
+    return guess
+
+
 def oscillation_frequency(lm, cm, reactance, guess):
     """Solve w Lm - 1/(w Cm) = -X for the frequency at which the loop's phase closes."""
     omega = 2 * math.pi * guess
@@ -529,15 +603,18 @@ def oscillation_frequency(lm, cm, reactance, guess):
 def ac_frequency(bench, vbat, vgdc, name):
     """Frequency from the .ac impedance at vgdc through the pulling equation."""
     # vgdc is held at its settled level, so the core carries the settled bias (about 10 nA at
-    # ss_1v8_0c), not the start-up bias that the liveness threshold is set for; KLU is the
-    # second try, as for the free operating point
-    deck = impedance_deck(bench, vbat, vgdc, bench.frequency)
-    for attempt, solver in enumerate(("", ".option klu\n")):
-        log = spice.run(deck.replace(".control\n", solver + ".control\n", 1), bench.folder,
-                        "%s%d" % (name, attempt))
-        vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
-        if vreg >= transient.LIVE_RAIL_V and ibias >= SETTLED_BIAS_NA:
-            break
+    # ss_1v8_0c), not the start-up bias that the liveness threshold is set for
+    def live(log):
+        return (spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
+                and spice.log_value(log, "ibias_na") >= SETTLED_BIAS_NA)
+
+    # At ss_1v8_0c both solvers failed from ngspice's own guess and its transient fallback
+    # stopped; the third try starts Newton from the last live run's solution (a .nodeset,
+    # which sets no state)
+    solvers = SOLVERS + (".include %s" % impedance_guess(bench),)
+    log = live_log(impedance_deck(bench, vbat, vgdc, bench.frequency), bench.folder, name, live,
+                   solvers)
+    vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
     if vreg < transient.LIVE_RAIL_V or ibias < SETTLED_BIAS_NA:
         raise spice.SimulationError("%s: the operating point is not live (vreg %.3f V, core "
                                     "bias %.3g nA)" % (name, vreg, ibias))
