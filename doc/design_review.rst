@@ -235,7 +235,10 @@ the review of the first whole circuit.
      - moderate
      - Both pairs start from the settled state of the bench's own search, with
        the same breakpoints, and the period comes from the motional current's
-       zero crossings.
+       zero crossings. Every run of the pairs continues one and the same
+       settled run with uic; before, a dead restart at ss made the quiet run
+       continue the ripple run, and the steps disagreed by 6.2 ppm (CI run of
+       40e60c5; doc/failures.rst).
      - row ripple_step_agreement at every corner
    * - R21
      - Most benches were Python that wrote decks.

@@ -28,37 +28,36 @@ not met or not built, with its figure and reason.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 40e60c5 (`.ci/run` with an empty
-HOME, the drawn core extracted in every bench), except where a row names the
-CI run of e4eaf5e, which had the same circuit and benches but for the search's
-restarts. Rows on `signoff/pending` are marked open.
+Figures from the clean-clone CI run of commit f54dae8 (`.ci/run` with an empty
+HOME, the drawn core extracted in every bench). Rows on `signoff/pending` are
+marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
-| supply_current | at most 80 nA at tt | 75.2 nA (48.5 macro, 26.8 flip-flop) | (49.2 nA) | (425 nA) | steady | met |
+| supply_current | at most 80 nA at tt | 75.0 nA (47.7 macro, 27.3 flip-flop) | (50.3 nA) | (425 nA) | steady | met |
 | clock_typical | 32775 to 32841 Hz at tt | 32793.8 Hz | | | steady | met |
 | clock | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32801.6 Hz | steady | met |
-| gate_swing | 100 to 300 mV | 199.9 mV | 180.2 mV | 378.8 mV | steady | open |
-| clock_duty | 40 to 60 % | 48.7 % | 45.0 % | 9.3 % | steady | open |
-| clock_swing | at least 95 % | 100.1 % | 100.3 % | 99.9 % | steady | met |
+| gate_swing | 100 to 300 mV | 203.9 mV | 170.2 mV | 378.9 mV | steady | open |
+| clock_duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | steady | open |
+| clock_swing | at least 95 % | 100.1 % | 100.1 % | 99.9 % | steady | met |
 | negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
-| frequency_line | at most 3 ppm | 0.30 ppm | no figure | 0.06 ppm | line | open |
-| period_ripple | at most 1 ppm | 0.014 ppm | 8.25 ppm | 0.015 ppm | ripple | open |
-| ripple_step_agreement (project) | at most 0.1 ppm | 0.037 ppm | 6.18 ppm | 0.033 ppm | ripple | open |
+| frequency_line | at most 3 ppm | 0.45 ppm | 0.41 ppm | 0.51 ppm | line | met |
+| period_ripple | at most 1 ppm | 0.87 ppm | 0.044 ppm | 0.60 ppm | ripple | met |
+| ripple_step_agreement (project) | at most 0.1 ppm | 0.032 ppm | 0.0024 ppm | 0.027 ppm | ripple | met |
 | wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
 | wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
 | wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
 | poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 78.1 nA | poweron | met |
 | regulator_stability | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | regloop | met |
 | buffer_stability | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | bufloop | met |
-| powerdown_current (e4eaf5e) | at most 10 nA at 70 C | | 0.018 nA | 2.40 nA | powerdown | met |
+| powerdown_current | at most 10 nA at 70 C | 0.37 nA | 0.018 nA | 2.40 nA | powerdown | met |
 | wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.36 V | 1.22 V | wakeup | met |
 | poweron_rail_peak (project) | at most 1.4 V | 1.24 V | 1.26 V | 1.23 V | poweron | met |
-| brownout_rail, brownout_bias (project, e4eaf5e) | at most 5 ms | 0 ms | 0 ms | 0 ms | brownout | met |
-| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 9.5e-8 | steady | open |
+| brownout_rail, brownout_bias (project) | at most 5 ms | 0 ms | 0 ms | 0 ms | brownout | met |
+| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 9.4e-8 | steady | open |
 | amp_ok_startup (project) | at most 0.1 of vreg | 4.4e-9 | 2.9e-8 | 3.2e-8 | wakeup | met |
-| vs_drift (project) | at most 1 mV | 0.47 mV | 0.26 mV | 0.21 mV | steady | met |
-| clk_edge (project) | at most 10 ns | 259 ns | 335 ns | 108 ns | steady | open |
+| vs_drift (project) | at most 1 mV | 0.12 mV | 0.022 mV | 0.26 mV | steady | met |
+| clk_edge (project) | at most 10 ns | 258 ns | 334 ns | 108 ns | steady | open |
 | mirror_headroom (project) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
 | stress_thick_oxide (project) | at most 3.3 V | 3.09 V | 1.74 V | 3.34 V | stress | open |
 | stress_thin_oxide (project) | at most 1.5 V | 1.26 V | 1.09 V | 1.28 V | stress | met |
@@ -67,26 +66,32 @@ The supply current at ss and ff is printed in parentheses because its row
 holds only at tt. It includes the counter's first flip-flop, which steady runs
 in a deck of its own on the recorded clk: with clk's slow edges it draws 27 nA
 at tt. The stress bench runs without that flip-flop, which stopped it at ss.
-Four of the ten mismatch samples at tt gave no figure (a dead operating point
-with both solvers, a first trial that did not settle, impedance decks that
-stopped), so the mismatch rows are open. That CI run ended SIGNOFF FAIL for pacexo. Four
-rows failed outside the pending list at ss: period_ripple (8.25 ppm, with its
-two steps 6.2 ppm apart), ripple_step_agreement and frequency_line (the
-impedance deck stopped). Those rows are now on the pending list, but CI has not
-been run again since that change. The run took 45.7 minutes of wall time and
-284 CPU-minutes.
 
-xo_core's own sign-off (`signoff/xo_core.toml`) gave SIGNOFF PASS in the CI
-run of e4eaf5e: drc, lvs and pex on the drawn core (103,810 um2), and
-negative_resistance from .ac on its extracted netlist at its five corners
-(299 to 575 kOhm in a run of the same layout). The planted layout fault (the
-load capacitor on xi drawn one unit short) was caught by lvs, and the planted
+In the mismatch run at tt, eight of the ten samples gave a gate swing of 194 to
+219 mV and a duty of 46.8 to 51.9 %. Sample 7's own operating point is dead
+with both solvers, and sample 1's .ac impedance deck falls into the same dead
+state, so the four mismatch rows stay open. Both come from the reference's
+zero-current state, which the start-up leaves only through leakage in DC. In
+the same run signoff noted that the wakeup and brownout decks reached their
+operating points only through ngspice's transient fallback.
+
+The ripple figure at tt rose from 0.014 ppm (CI run of 40e60c5, each run of
+the pair restarted through its own operating point) to 0.87 ppm in this run,
+where both runs of a pair continue one settled run. In both runs the two step
+sizes agree within 0.04 ppm (doc/failures.rst).
+
+That CI run ended SIGNOFF OPEN for pacexo, with every failure on the pending
+list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after 31.7 minutes of
+wall time and 224 CPU-minutes on an 8-core machine, over the 150 CPU-minute
+budget. The steady search runs 13 times (three corners and ten samples) and
+the ripple and line benches each run it again.
+
+xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
+and pex on the drawn core (103,810 um2), and negative_resistance from .ac on
+its extracted netlist at its five corners. The planted layout fault (the load
+capacitor on xi drawn one unit short) was caught by lvs, and the planted
 circuit fault (a degeneration segment drawn ten times too long in the
-schematic and the layout alike) by negative_resistance, in that run.
-
-The CI run of e4eaf5e took 43 minutes of wall time and 171 CPU-minutes on an
-8-core machine, over the 150 CPU-minute budget: the search restarts cost more
-than the first landing's pumped trials.
+schematic and the layout alike) by negative_resistance.
 
 ## Getting started
 
