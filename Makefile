@@ -17,10 +17,22 @@ CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 CORE_LEAVES := $(patsubst %,build/spice/%.spice,pierce_core amp_ctrl lpf_buffer)
 
-.PHONY: all netlist layout picture sim test signoff ci clean startup-long clk-crowbar
+.PHONY: all setup netlist layout picture sim test signoff ci clean startup-long clk-crowbar
 .DELETE_ON_ERROR:
 
 all: netlist layout
+
+# Install what the benches and tests use when it is missing
+setup:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	@command -v iverilog >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq iverilog >/dev/null; }
+	@for tool in ngspice xschem magic iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "missing the klayout Python module"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
 
 # Netlist the xschem leaf cells
 netlist: $(NETLISTS)
@@ -52,10 +64,21 @@ picture: build/layout/xo_core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/layout.png
 
 # Run one bench at one corner without mismatch, e.g. make sim BENCH=steady CORNER=ss_1v8_0c
-sim: netlist
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+# A missed row is a result: the target fails only when a run gave no figure.
+BENCH ?= steady
+SIM_DIR = build/sim/$(BENCH)_$(CORNER)
+sim: setup netlist layout
+	@rm -rf $(SIM_DIR) && mkdir -p build/sim
+	@echo "running $(BENCH) at $(CORNER); runs in $(SIM_DIR)/spec"
+	@signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out $(SIM_DIR) \
+	  > $(SIM_DIR).log 2>&1 & pid=$$!; \
+	  tail -F -n +1 --pid=$$pid $(SIM_DIR)/spec/$(BENCH)/$(CORNER)/command.log 2>/dev/null \
+	    | grep --line-buffered -v '^running ' & \
+	  wait $$pid; sleep 1; cat $(SIM_DIR).log; \
+	  test -f $(SIM_DIR)/spec/table.md || { echo "signoff wrote no table"; exit 1; }; \
+	  ! grep -q 'not measured' $(SIM_DIR)/spec/table.md || { echo "a run gave no figure"; exit 1; }
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
@@ -73,7 +96,7 @@ clk-crowbar: netlist
 	  --out build/design/clk_crowbar_$(CORNER)
 
 # Build, test and sign off every configuration, then print what is still open
-ci: netlist layout test
+ci: setup netlist layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -342,6 +342,15 @@ Fast clock stages stop the search
    and stopped the long start-up at 22.8 ms. The slow stage stays until the
    searches can resolve nanosecond edges.
 
+Sharper stages on their own supply
+   To rule out coupling through the rail, the present stage and two more
+   thick-oxide inverters (L 0.45 um) were fed from vreg through a 14 kOhm
+   rhigh with a 1.2 pF MIM unit to hold their switching charge. steady's
+   first trial at tt then stopped with 'timestep too small' at xi after
+   3.9 us, earlier than the 33 us of the same stages on vreg (steady at
+   tt_3v3_27c on variant netlists of f54dae8, not committed). The stop is not
+   the rail. clk_edge stays open after three attempts.
+
 Counter flip-flop in the macro's transient
    With the kit's sg13g2_dfrbp_1 on vreg, the macro's operating point fell into
    the dead state, and with the operating point held every run stopped with

@@ -106,11 +106,20 @@ Simulate the settled macro at the typical corner and print its figures:
 
     make sim BENCH=steady CORNER=tt_3v3_27c
 
+The search prints each trial as it runs and ends with the figures and the rows
+met and missed. It takes about 7 minutes on one core. A missed row is a result,
+so the command fails only when a run gives no figure. Any bench of
+`signoff/pacexo.toml` and any of its corners can be named, and the runs are
+kept in `build/sim`.
+
 Run the tests and the whole sign-off as CI does:
 
     make ci
 
-`.ci/run` installs the packages and then calls `make ci`.
+Both commands first run `make setup`, which installs the Python packages and
+Icarus Verilog when they are missing and checks the other tools. `.ci/run`
+installs make and pip and then calls `make ci`, which takes about 32 minutes
+of wall time on 8 cores.
 
 ## The drawn core
 
