@@ -27,6 +27,7 @@ MAX_SHIFT_V = 15e-3
 SETTLE_RUNS = 8
 MAX_TRIALS = 12
 TOLERANCE = 0.05
+RAIL_MAX_V = 1.4             # the rail's peak limit of the wake-up rows
 CLIMB_FACTOR = 1.1
 FINE_FACTOR = 1.03
 START_FRACTION = 0.95
@@ -76,7 +77,7 @@ CRYSTAL_NODES = ("v(im)", "v(vc)")
 REGULATOR = "xtop.xregulator"
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
-           "v(im)", "v(vc)"]
+           "v(im)", "v(vc)", transient.CORE]
 FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
 FLOP_CYCLES = 10
 
@@ -162,7 +163,6 @@ class Bench:
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
         self.fixture = ROOT / "benches" / "crystal.inc"
         self.counted = 0
-        self.end_current = None
         self.anchored = False
 
     def includes(self, top=True):
@@ -248,15 +248,10 @@ class Bench:
         # The .ic restores a state of the circuit's own transient; the free operating point
         # was checked live in operating_point()
         lines = ["steady run"] + self.circuit(battery)
-        if extra == "continue":
-            lines += [".include %s" % self.continuation(current),
-                      ".tran %g %g 0 %g uic" % (step, stop, step)]
-            extra = ""
-        else:
-            if guess:
-                lines.append(".include %s" % self.guess)
-            lines += [".include %s" % self.held, state.ic(current),
-                      ".tran %g %g 0 %g" % (step, stop, step)]
+        if guess:
+            lines.append(".include %s" % self.guess)
+        lines += [".include %s" % self.held, state.ic(current),
+                  ".tran %g %g 0 %g" % (step, stop, step)]
         lines += [
             ".control",
             "set num_threads=1",
@@ -292,39 +287,17 @@ class Bench:
                 return aid
             print("  %s: restart operating point dead (vreg %.3f V) with aid %d"
                   % (name, vreg, index), flush=True)
-        if self.end_current:
-            print("  %s: continuing the last live run instead" % name, flush=True)
-            return ("continue", False)
         raise spice.SimulationError("%s: every restart operating point was dead" % name)
-
-    def continuation(self, current):
-        """Every node at the end of the last live run, the crystal's state scaled to current.
-
-        The fallback when no restart operating point is live: the run goes on from the last
-        live solution with uic, so no operating point is solved; the crystal's two state
-        nodes are scaled to the motional current asked for.
-        """
-        ratio = current / self.end_current
-        lines = []
-        for line in (self.folder / "last_live.txt").read_text().splitlines():
-            if not line.startswith(".ic "):
-                continue
-            node, value = line[4:].split("=")
-            if node.strip() in CRYSTAL_NODES:
-                line = ".ic %s = %.9g" % (node.strip(), float(value) * ratio)
-            lines.append(line)
-        path = self.folder / "continue.ic"
-        path.write_text("\n".join(lines) + "\n")
-        return path
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
             skip=SKIP_CYCLES):
         """One restart from state at the given motional current, read after skip cycles.
 
         The run starts with the first aid; only when it begins in the dead state are the
-        other aids probed and the run repeated with the first live one.
+        other aids probed and the run repeated with the first live one.  With no live aid
+        the run fails.
         """
-        aid = ("continue", False) if self.anchored else RESTART_AIDS[0]
+        aid = RESTART_AIDS[0]
         for attempt in range(2):
             for output in ("trial.txt", "edges.txt"):
                 (self.folder / output).unlink(missing_ok=True)
@@ -339,23 +312,24 @@ class Bench:
             print("  %s: restart operating point dead (vreg %.3f V) with aid 0"
                   % (name, table["v(xtop.vreg)"][0]), flush=True)
             aid = self.live_aid(state, current, battery, step, name)
+        # Reject a run whose rail leaves regulation, as a broken restart state once did
+        # (vreg at 3.2 V within 2 us, doc/failures.rst)
+        rail = table["v(xtop.vreg)"]
+        if rail.min() < transient.LIVE_RAIL_V or rail.max() > RAIL_MAX_V:
+            raise spice.SimulationError("%s: vreg left regulation (%.3f to %.3f V)"
+                                        % (name, rail.min(), rail.max()))
         edges = spice.read_table(self.folder / "edges.txt", ["v(clk)"])
         (self.folder / "trial.txt").rename(self.folder / (name + ".txt"))
-        self.write_guess("end_nodes.txt")
-        self.counted += 1
-        reading = Reading(table, cycles, skip, edges)
         if not self.anchored:
-            (self.folder / "last_live.txt").write_text((self.folder / "end_nodes.txt").read_text())
-            self.end_current = reading.motional_current()
-        return reading
+            self.write_guess("end_nodes.txt")
+        self.counted += 1
+        return Reading(table, cycles, skip, edges)
 
     def anchor(self):
-        """Start every later run from the last live run's full state, with no operating point.
+        """Keep the present guess and held regulator nodes for every later run.
 
-        Runs that must start alike, such as the ripple pair, then start from one and the same
-        settled solution, not each from the end of the one before: a restart through its own
-        operating point could fall into the dead state and continue the other run of the
-        pair (doc/failures.rst).
+        Runs that must start alike, such as the ripple pair, then start from the same
+        solution, not each from the end of the run before.
         """
         self.anchored = True
 
@@ -575,7 +549,7 @@ def impedance_guess(bench):
 
     xi and xo are left out: the deck ties them together for DC through vtest.
     """
-    path = bench.folder / "last_live.txt"
+    path = bench.folder / "end_nodes.txt"
     if not path.is_file():
         raise spice.SimulationError("no live run to take the impedance deck's guess from")
     lines = []
@@ -697,6 +671,7 @@ def figures(bench, reading, trials):
         "ibat_na": (macro + flop) * 1e9,
         "ibat_macro_na": macro * 1e9,
         "flop_na": flop * 1e9,
+        "core_na": reading.mean(transient.CORE) * 1e9,
         "freq_hz": reading.frequency(),
         "freq_xi_hz": 1.0 / measure.period(measure.mean_crossings(time[inside], table["v(xi)"][inside]),
                                            MEASURE_CYCLES - 4),
