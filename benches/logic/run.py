@@ -80,8 +80,14 @@ def synthesise(work):
 def simulate(work, name, sources, options=()):
     binary = work / (name + ".vvp")
     log = work / (name + ".log")
+    compile_log = work / (name + "_compile.log")
     run(["iverilog", "-g2012", *options, "-o", str(binary)] + [str(path) for path in sources],
-        work / (name + "_compile.log"))
+        compile_log)
+
+    # Icarus before version 13 leaves the flip-flops' delayed clock and data undriven
+    if "will not be driven" in compile_log.read_text(errors="replace"):
+        raise BenchError("%s: this Icarus leaves the cell models' delayed signals undriven; "
+                         "version 13 or later is needed" % name)
     run(["vvp", "-n", str(binary)], log)
 
     text = log.read_text(errors="replace")
