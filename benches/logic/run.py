@@ -21,7 +21,6 @@ CELL_MODELS = [CELLS / "verilog" / "sg13g2_udp.v", CELLS / "verilog" / "sg13g2_s
 SUMMARY = re.compile(
     r"^summary: (\d+) cases, (\d+) checks, (\d+) failures, (\d+) reset unknowns$", re.M)
 
-
 # A cell instance in Yosys's netlist: type, name and pin list
 CELL = re.compile(r"^[ \t]+(\S+)[ \t]+(\S+)\s*\((.*?)\);", re.M | re.S)
 STORAGE = re.compile(r"sg13g2_(s?df|dl)")
