@@ -28,9 +28,10 @@ setup:
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 	@command -v iverilog >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq iverilog >/dev/null; }
-	@for tool in ngspice xschem magic iverilog signoff; do \
+	@for tool in ngspice xschem magic iverilog yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing the stock OpenROAD flow at FLOW_HOME"; exit 1; }
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "missing the klayout Python module"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
