@@ -17,7 +17,7 @@ CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 CORE_LEAVES := $(patsubst %,build/spice/%.spice,pierce_core amp_ctrl lpf_buffer)
 
-.PHONY: all netlist layout picture sim test signoff ci clean startup-long clk-crowbar
+.PHONY: all netlist layout picture sim test signoff ci clean startup-long clk-crowbar flow
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -57,6 +57,10 @@ sim: netlist
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Run the counter through the stock OpenROAD flow and print its figures
+flow:
+	flow/run.sh
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -49,7 +49,7 @@ if {$corner eq "typ"} {
   # Check the final wires for antenna violations
   puts "figure antenna_violations = [check_antennas]"
 
-  # Leakage from OpenSTA, as a cross-check of the Liberty sum
+  # Report OpenSTA's leakage as a cross-check of the Liberty sum
   report_power -digits 6
 } else {
   report_checks -path_delay min_max -group_path_count 1 -digits 3
