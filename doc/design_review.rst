@@ -235,10 +235,12 @@ the review of the first whole circuit.
      - moderate
      - Both pairs start from the settled state of the bench's own search, with
        the same breakpoints, and the period comes from the motional current's
-       zero crossings. Every run of the pairs continues one and the same
-       settled run with uic; before, a dead restart at ss made the quiet run
-       continue the ripple run, and the steps disagreed by 6.2 ppm (CI run of
-       40e60c5; doc/failures.rst).
+       zero crossings. Every run of the pairs restarts from the same guess
+       and held regulator nodes. A dead restart at ss once made the quiet run
+       continue the ripple run (6.2 ppm between the steps, CI run of 40e60c5),
+       and a continuation with uic once left vreg at 3.2 V (CI run of
+       f54dae8); both fallbacks are gone, and a run whose rail leaves
+       regulation fails (doc/failures.rst).
      - row ripple_step_agreement at every corner
    * - R21
      - Most benches were Python that wrote decks.

@@ -129,8 +129,19 @@ Restart operating points dead on the drawn core
    now holds the regulator's nodes (.ic) at the last live solution as well as
    the core's slow nodes, so its operating point only solves the core; at ss
    the first trial then settled in five runs with no dead restart (steady at
-   ss_1v8_0c on this change). The ripple pair now both continue one and the
-   same settled run.
+   ss_1v8_0c on 9675055).
+
+   The continuation itself was broken. In the CI run of f54dae8 both runs of
+   each ripple pair continued one settled run with uic, and vreg rose from
+   1.20 V to 3.2 V within 2 us, so that run's period_ripple figures (0.87 ppm
+   at tt, 0.60 ppm at ff) describe a rail out of regulation. The same pair
+   restarted through held operating points kept vreg within 6 mV of 1.196 V
+   and gave -0.040 ppm at 20 ns at tt (ripple at tt_3v3_27c on f54dae8 with
+   the pair's anchor removed). The node list that ngspice writes does not
+   restore the whole state, and the cause was not pinned down. The
+   continuation is gone: a restart with no live operating point now fails,
+   the ripple pair starts both runs from the same guess and held nodes, and
+   a run whose rail leaves 1.0 to 1.4 V fails.
 
 Counter flip-flop in the stress bench
    With the kit's flip-flop on rst_n, the stress deck stopped at ss 1.8 V 0 C

@@ -143,6 +143,73 @@ against `build/spice/xo_core.spice` (its three leaves and `spice/xo_core.sp`),
 extraction, and negative_resistance from .ac on the extracted core at five
 corners, with the bias blocks simulated beside it from their schematics.
 
+## The clock_ok counter
+
+`rtl/clock_ok_counter.sv` synchronises amp_ok into the clk domain with two
+flip-flops, holds it until reset and raises clock_ok on the 1,024th counted
+edge. rst_n clears every flip-flop at once.
+
+`benches/logic/clock_ok_counter_tb.sv` is a self-checking testbench. Its
+reference model counts the rising clk edges since reset and notes the first
+edge that sampled amp_ok high. The count starts two edges after that one, and
+clock_ok must rise on the 1,024th counted edge and stay high until rst_n falls.
+clk runs at 30.518 us, and amp_ok and rst_n change at times drawn from a fixed
+seed, so they fall at many phases of clk. A stimulus that lands on a rising
+edge counts as a failure.
+
+| case | checks |
+|---|---|
+| power_up | reset from the unknown power-up state |
+| count_1023, count_1024 | clock_ok low after exactly 1,023 counted edges and high after 1,024, then held for 1,100 more edges |
+| reset_after_clock_ok | clock_ok falls when rst_n is asserted |
+| chatter | glitches between rising edges leave the counter idle, then amp_ok changes 24 times before it settles high |
+| amp_ok_falls | amp_ok falls after 300 counted edges, and the count goes on |
+| reset_mid_count | rst_n asserted after 600 counted edges with clk running, then a full count |
+| release_before_edge, release_after_edge | rst_n released 2 ns before and 2 ns after a rising edge |
+| second_run | a second count after reset, with amp_ok low for the first 100 edges |
+
+After every assertion and release of rst_n the bench counts the flip-flop and
+output bits that are X or Z (reset_unknowns). `benches/logic/run.py` runs the
+bench in Icarus Verilog 13 on the RTL and then on a gate netlist that Yosys
+maps to the kit's typical 1.2 V library, with the kit's cell models. It prints
+failures and reset_unknowns summed over both runs, and exits non-zero with no
+figure when a tool is missing, a compile fails or a run ends without its
+summary. Icarus 12 leaves the cell models' delayed clock and data undriven, so
+the script refuses it. The cell models have zero delay, so the gate run shows
+X propagation but not timing. Both runs gave no failure and no unknown bit in
+9,244 checks each (logic bench on 551594f). The planted fault
+`tests/faults/short_count.patch` starts the count from one, and the same bench
+then gave 26 failures.
+
+`make flow` (`flow/run.sh`, about 45 s) takes the counter through the kit's
+stock OpenROAD flow. Because leakage and not speed counts at 32.768 kHz, the
+flow maps to single-drive cells, leaves the ports unbuffered, builds the clock
+tree from sg13g2_buf_1 with clusters of at most 8 sinks and fills empty rows
+with fill cells only, since the decap cells leak 52 pA/um2. The power grid is
+a Metal4 and Metal5 ring with Metal4 stripes, which leaves the top metals free
+for the macro. `flow/constraint.sdc` sets clk to 30517.6 ns with input and
+output delays of 20 % of the period. The script then loads the final database
+in OpenSTA one library corner at a time with a 5 % derate and prints the
+slacks, the routing and antenna violations, the count of decap cells and the
+leakage at the typical library on 1.2 V, summed from the Liberty over every
+placed cell.
+
+| figure | value |
+|---|---|
+| cells | 45 (14 flip-flops, 3 clock buffers, 28 logic), 123 fill cells |
+| cell area | 1001.5 um2 |
+| die | 65.5 x 65.5 um (4289 um2) |
+| violations | 0 |
+| setup slack, slow and fast | 24413.4 ns, 24413.8 ns |
+| hold slack, slow and fast | 0.291 ns, 0.126 ns |
+| decap cells | 0 |
+| leakage | 9.19 nA (9.01 nA from OpenSTA's report_power), open against 9 nA |
+
+These figures come from the flow bench on 546a621. The flow stops at the
+final database and writes no GDS, and no KLayout DRC of the counter was run.
+The 14 flip-flops leak 5.96 nA, the 28 logic cells (ten of them the
+incrementer's XOR and XNOR cells) 2.96 nA and the clock buffers 0.28 nA.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -150,7 +217,9 @@ corners, with the bias blocks simulated beside it from their schematics.
 | blocks/ | xschem leaf cells, one block a file |
 | spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo, and the counter's first flip-flop as a load |
 | layout/ | the Magic script of xo_core and its KLayout helpers |
-| benches/ | ngspice decks, the crystal fixture, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
+| benches/ | ngspice decks, the crystal fixture, the counter's testbench, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
+| rtl/ | the clock_ok counter in SystemVerilog |
+| flow/ | the counter's configuration and script for the stock OpenROAD flow |
 | pacexo/ | measurement code, the search benches (settled state, ripple, line) and the stress post script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code and the device ranges; tests/faults holds planted faults |
