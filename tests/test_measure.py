@@ -126,3 +126,16 @@ def test_geometric_remainder_of_a_fast_and_a_slow_mode():
     remaining, ratio = measure.geometric_remainder(means)
     assert ratio == pytest.approx(0.93, rel=1e-6)
     assert remaining == pytest.approx([0.6 - means[-1, 0], 0.4 - means[-1, 1]], rel=1e-6)
+
+
+def test_period_difference_of_unequal_trains_in_both_orders():
+    slow = 2.0e-6 + np.arange(110) * 30.60e-6
+    fast = 0.5e-6 + np.arange(130) * 30.45e-6
+    assert measure.period(slow, 100) - measure.period(fast, 100) == pytest.approx(0.15e-6, rel=1e-6)
+    assert measure.period(fast, 100) - measure.period(slow, 100) == pytest.approx(-0.15e-6, rel=1e-6)
+
+
+def test_train_cut_short_of_the_cycles_fails():
+    edges = 2.0e-6 + np.arange(100) * 30.6e-6
+    with pytest.raises(measure.MeasureError):
+        measure.period(edges, 100)
