@@ -22,9 +22,11 @@ Every analog block is on transistors, and the oscillator core (xo_core: the
 Pierce core, the amplitude loop, the low-pass buffer and their capacitors) is
 drawn in Magic and simulated from its extracted netlist in every bench. The
 regulator, the power-down control and the output stage are simulated from their
-schematics. The Python model, the clock_ok counter with its flow, and the
-datasheet are not done yet. `signoff/pending` lists every row and part that is
-not met or not built, with its figure and reason.
+schematics. The clock_ok counter has its self-checking bench and goes through
+the kit's OpenROAD flow, and a first Python model predicts the settled swing
+and the start-up time. `doc/datasheet.md` collects the figures.
+`signoff/pending` lists every row and part that is not met or not built, with
+its figure and reason.
 
 ## Results
 
@@ -42,8 +44,8 @@ marked open.
 | clock_swing | at least 95 % | 100.1 % | 100.1 % | 99.9 % | steady | met |
 | negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
 | frequency_line | at most 3 ppm | 0.45 ppm | 0.41 ppm | 0.51 ppm | line | met |
-| period_ripple | at most 1 ppm | 0.87 ppm | 0.044 ppm | 0.60 ppm | ripple | met |
-| ripple_step_agreement (project) | at most 0.1 ppm | 0.032 ppm | 0.0024 ppm | 0.027 ppm | ripple | met |
+| period_ripple (ripple on d6245a2) | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | ripple | met |
+| ripple_step_agreement (project, ripple on d6245a2) | at most 0.1 ppm | 0.037 ppm | 0.0017 ppm | 0.033 ppm | ripple | met |
 | wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
 | wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
 | wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
@@ -75,10 +77,11 @@ zero-current state, which the start-up leaves only through leakage in DC. In
 the same run signoff noted that the wakeup and brownout decks reached their
 operating points only through ngspice's transient fallback.
 
-The ripple figure at tt rose from 0.014 ppm (CI run of 40e60c5, each run of
-the pair restarted through its own operating point) to 0.87 ppm in this run,
-where both runs of a pair continue one settled run. In both runs the two step
-sizes agree within 0.04 ppm (doc/failures.rst).
+The ripple rows in that CI run read 0.87 ppm at tt and 0.60 ppm at ff, but
+both runs of each pair had continued one settled run with uic, and vreg rose
+to 3.2 V in them, so those figures describe a rail out of regulation. The
+continuation is gone, and the ripple rows above come from the ripple bench at
+each corner on d6245a2 (doc/failures.rst).
 
 That CI run ended SIGNOFF OPEN for pacexo, with every failure on the pending
 list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after 31.7 minutes of

@@ -1,0 +1,170 @@
+# pacexo datasheet
+
+pacexo is a 32.768 kHz crystal oscillator hard macro for IHP SG13G2. It runs
+from a 1.8 to 3.6 V coin cell and gives a rail-to-rail clock for a wearable
+patch chip. A subthreshold regulator makes a 1.2 V rail from the battery. A
+current-reusing Pierce core drives the off-chip crystal, and a Vittoz
+amplitude loop holds the gate swing near 200 mV peak to peak, so the core
+draws only the current that the crystal needs. A counter on the regulated rail
+raises clock_ok once 1,024 clean clock edges have followed the amplitude
+detector.
+
+Every figure below names the run that made it. CI means the clean-clone CI
+run of the named commit. Transistor figures come from the whole macro in
+ngspice, with the oscillator core (xo_core) simulated from its extracted
+layout and the other blocks from their schematics.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vbat | supply | 1.8 to 3.6 V | coin cell |
+| vss | ground | 0 V | ground and substrate |
+| pd | input | 0 or vbat | high powers the macro down; must be driven |
+| xi | analog | about 0.4 to 0.65 V mean | crystal, core gate, 6 pF inside |
+| xo | analog | about 0.3 V mean | crystal, core drain, 6 pF inside |
+| clk | output | 0 to vreg | 32.768 kHz clock for a 50 fF load |
+| clock_ok | output | 0 to vreg | high 1,024 counted clk edges after amp_ok, low in power-down |
+
+Both outputs are at 0 V while pd is high, because vreg is discharged. The
+counter is synthesised and routed on its own. The macro's SPICE netlist
+(`spice/pacexo.sp`) does not contain it yet, so clock_ok is not one of that
+netlist's pins.
+
+## Block diagram
+
+```
+ vbat ──┬─────────────── battery domain, sg13_hv ───────────────────────────────┐
+        │ pd ─► pd_ctrl ─ vclamp, boost, bias_ok, rst_n                          │
+        │ ptat_ref ─ nA currents ─┬─► vref ─► reg_amp ─► reg_pass ─► vreg 1.2 V, 20 pF
+ ───────┴─────────────────────────┼──────── regulated domain, vreg ─────────────────
+                                  ├─► amp_ctrl ─ vs ─► pierce_core ─ xi, xo ─► crystal
+                                  │     ▲ vgdc            6 pF on xi and on xo
+                                  ├─► lpf_buffer ◄─ xi
+                                  └─► out_stage ◄─ xi ─► replica ─► restorer ─► clk
+                 clk, amp_ok, rst_n ─► clock_ok counter ─► clock_ok
+```
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| battery | 1.8 to 3.6 V |
+| temperature | 0 to 70 C |
+| crystal | Rm 80 kOhm, Cm 6.0 fF, Lm 3.93 kH, C0 1.5 pF |
+| pad and board | 1 pF from each crystal pin to ground |
+| clk load | 50 fF |
+| corners | tt 3.3 V 27 C, ss 1.8 V 0 C, ff 3.6 V 70 C |
+
+## Performance
+
+The margin is taken at the worst corner. Open rows are on the project's
+pending list with their reasons.
+
+| row | limit | tt | ss | ff | margin | run |
+|---|---|---|---|---|---|---|
+| supply current | at most 80 nA at tt | 75.0 nA | | | 5.0 nA | CI f54dae8 |
+| power-down current at 70 C | at most 10 nA | 0.37 nA | 0.018 nA | 2.40 nA | 7.6 nA | CI f54dae8 |
+| negative resistance at start-up | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | 63 kOhm | CI f54dae8 |
+| clock frequency | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32801.6 Hz | 17.7 Hz | CI f54dae8 |
+| gate swing | 100 to 300 mV | 203.9 mV | 170.2 mV | 378.9 mV | open at ff | CI f54dae8 |
+| clock duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | open at ff | CI f54dae8 |
+| clock swing | at least 95 % of vreg | 100.1 % | 100.1 % | 99.9 % | 4.9 % | CI f54dae8 |
+| frequency over battery | at most 3 ppm | 0.45 ppm | 0.41 ppm | 0.51 ppm | 2.5 ppm | CI f54dae8 |
+| period change with ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | 0.98 ppm | ripple on d6245a2 |
+| wake-up, rail settled | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | 3.3 ms | CI f54dae8 |
+| wake-up, bias settled | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | 0.48 ms | CI f54dae8 |
+| regulator phase margin | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | 16.1 deg | CI f54dae8 |
+| buffer phase margin | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | 29.4 deg | CI f54dae8 |
+
+In the mismatch run at tt (ten fixed-seed samples, CI f54dae8), eight
+samples gave a gate swing of 194 to 219 mV and a duty of 46.8 to 51.9 %. The
+other two gave no figure, because their regulator settles in its
+zero-current state in DC, so the mismatch rows are open.
+
+At ff 70 C the search finds no balance on the loop's regulating branch, which
+bottoms out at 84 kOhm against the crystal's 80 kOhm, and the oscillator
+settles on a second balance at 379 mV with a 9.4 % duty. This is the main
+open fault of the design.
+
+## Supply current
+
+At tt 3.3 V 27 C the battery current is 75.0 nA (CI f54dae8). The counter's
+first flip-flop on the slow clk edges draws 27.3 nA of it, and the rest of the
+macro 47.7 nA, of which the Pierce core carries 11.2 nA (steady at tt on
+58ecb48 with the core current printed). The remaining 36.5 nA feed the
+regulator, the reference, the power-down control, the amplitude loop, the
+low-pass buffer and the output stage. The counter's leakage at the typical
+library is 9.19 nA on 1.2 V (flow bench on 546a621) and is not in the 75.0 nA.
+
+clk's slower edge takes 258 ns at tt (CI f54dae8). That slow edge is what makes
+the flip-flop's crowbar current so large, and it is an open row: the sharper
+output stages that meet a 10 ns edge stop the steady search's simulations.
+
+## Wake-up and start-up
+
+After pd falls, the rail settles within 2 % in 1.31 ms and the core's
+start-up bias within 2 % in 3.35 ms at tt, and in 1.66 ms and 4.52 ms at
+ss 1.8 V 0 C (CI f54dae8). The start-up bias is 43.2 nA at tt, 28.7 nA at ss
+and 79.4 nA at ff. The crystal then grows from noise with a time constant set
+by the negative resistance at that bias.
+
+## Start-up time from the model
+
+The Python model (`pacexo/model.py`) follows the three-point oscillator
+analysis of An Ultra Low Power Frequency Reference For Timekeeping
+Applications (sections 2.1 to 2.3) and the Vittoz loop of the plan. Its bench
+takes the loop's current, the core's transconductance and the pin loads from
+short simulations of the macro with vgdc held, at the same corner as the
+transistors. The envelope grows at (Rneg - Rm)/(2 Lm) from the crystal's
+thermal motional current until amp_ok at 0.65 of the settled swing, and
+startup_s adds 1,024 clock periods and the 5 ms wake-up limit.
+
+| corner | model swing | transistor swing | swing error | start-up to clock_ok (model) |
+|---|---|---|---|---|
+| tt | 179.5 mV | 201.6 mV | 11.0 % | 0.32 s |
+| ss | 145.1 mV | 170.6 mV | 14.95 % | 0.45 s |
+| ff | 261.1 mV | (379 mV, high balance) | open | 0.23 s |
+
+These come from the model bench on e4bcd12, except the ff transistor swing,
+which is steady's (CI f54dae8). The model leaves out the offset that the
+swing rectifies in the low-pass buffer (vgdc sits 8.5 mV above mean(xi) in
+the tt search), so it reads low. The stretch limit on start-up is 1 s. The
+model's ripple transfer and period-jitter estimate are written and tested,
+but no bench prints them yet, so this datasheet gives no jitter figure.
+
+## Battery ripple and line
+
+The period change with 100 mV of square ripple at 1 MHz on the battery is a
+paired transient, with and without ripple, from one settled state, at 20 ns and
+10 ns steps. The frequency over the battery range comes from the .ac impedance
+that the crystal sees at the settled bias at 1.8 V and at 3.6 V, through the
+pulling equation. Both are in the performance table.
+
+## Counter
+
+The counter synchronises amp_ok into the clk domain with two flip-flops,
+holds it until reset and raises clock_ok on the 1,024th counted edge. rst_n
+clears it at once. Its self-checking bench passes with no failure and no
+unknown output after reset on the RTL and on the gate netlist (logic bench on
+551594f). The stock OpenROAD flow routes it with no violation, in 45 cells and
+123 fill cells on a 65.5 by 65.5 um die, with 24.4 us of setup slack and 0.13 ns
+of hold slack at the fast library with a 5 % derate (flow bench on 546a621).
+
+## Area
+
+The drawn oscillator core (xo_core) covers 103,810 um2 (CI f54dae8). The
+bounding boxes of its 35 MIM units take 38,560 um2 and those of its 74 device
+and dummy cells 51,240 um2, as read from the GDS that `make layout` writes.
+The counter's die is 4,289 um2 (flow bench on 546a621).
+
+The rest of the macro is not drawn yet. Its 236 MOS devices and 10 resistors,
+at the core's 690 um2 a device, would take about 170,000 um2, and its
+19,700 um2 of MIM plates about 27,600 um2 at the core's spacing. The macro's
+estimated area is therefore about 305,000 um2 (0.31 mm2). This is an estimate
+from device counts, not a layout.
+
+![xo_core layout](layout.png)
+
+The core's devices stand in four guard-ringed rows, with the MIM capacitors
+in columns above them.
