@@ -7,39 +7,47 @@ module clock_ok_counter (
     output logic clock_ok
 );
 
-    // 1,024 edges is a power of two, so the top bit marks the end of the count
-    localparam int unsigned COUNT_BITS = 10;
+    // An 11-bit LFSR stands in for a binary count: one XNOR in place of an
+    // incrementer, because leakage sets this block's current at 32.768 kHz.
+    // From all zeros, taps 11 and 9 reach LAST_STATE after 1,023 steps and
+    // repeat only after 2,047, so the 1,024th step is the one taken from LAST_STATE.
+    localparam logic [10:0] LAST_STATE = 11'b10101011111;
 
-    logic amp_meta, amp_sync, armed;
-    logic [COUNT_BITS:0] count;
+    logic amp_meta, armed, done, lfsr_rst_n;
+    logic [10:0] lfsr;
 
-    // synchronise amp_ok to clk
+    // synchronise amp_ok and hold it until reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             amp_meta <= 1'b0;
-            amp_sync <= 1'b0;
+            armed    <= 1'b0;
         end else begin
             amp_meta <= amp_ok;
-            amp_sync <= amp_meta;
+            armed    <= armed | amp_meta;
         end
     end
 
-    // hold amp_ok until reset
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            armed <= 1'b0;
-        else if (amp_sync)
-            armed <= 1'b1;
+    // The LFSR is held in reset until armed and again once done, so it
+    // toggles only while it counts. Both are register outputs, so the reset
+    // cannot glitch.
+    assign lfsr_rst_n = rst_n & armed & ~done;
+
+    // count clean edges
+    always_ff @(posedge clk or negedge lfsr_rst_n) begin
+        if (!lfsr_rst_n)
+            lfsr <= '0;
+        else
+            lfsr <= {lfsr[9:0], ~(lfsr[10] ^ lfsr[8])};
     end
 
-    // count clean edges, then stop so the count holds still
+    // mark the 1,024th counted edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            count <= '0;
-        else if ((armed || amp_sync) && !count[COUNT_BITS])
-            count <= count + 1'b1;
+            done <= 1'b0;
+        else if (lfsr == LAST_STATE)
+            done <= 1'b1;
     end
 
-    assign clock_ok = count[COUNT_BITS];
+    assign clock_ok = done;
 
 endmodule

@@ -90,7 +90,7 @@ module clock_ok_counter_tb;
 `ifdef GATE_STATE
 `include "gate_state.svh"
 `else
-`define STATE_BITS {dut.amp_meta, dut.amp_sync, dut.armed, dut.count}
+`define STATE_BITS {dut.amp_meta, dut.armed, dut.lfsr, dut.done}
 `endif
 
     function automatic int unknown_bits();
