@@ -149,8 +149,13 @@ corners, with the bias blocks simulated beside it from their schematics.
 ## The clock_ok counter
 
 `rtl/clock_ok_counter.sv` synchronises amp_ok into the clk domain with two
-flip-flops, holds it until reset and raises clock_ok on the 1,024th counted
-edge. rst_n clears every flip-flop at once.
+flip-flops (the second one holds it until reset) and raises clock_ok on the
+1,024th counted edge. rst_n clears every flip-flop at once. The count is an
+11-bit LFSR, which needs one XNOR where a binary count needs an incrementer,
+because leakage sets the counter's current at 32.768 kHz. The LFSR is held in
+reset until amp_ok is held and again once clock_ok is high, so it toggles only
+while it counts. A binary count with enables leaked 9.19 nA in the same flow
+(flow bench on 546a621).
 
 `benches/logic/clock_ok_counter_tb.sv` is a self-checking testbench. Its
 reference model counts the rising clk edges since reset and notes the first
@@ -180,9 +185,9 @@ figure when a tool is missing, a compile fails or a run ends without its
 summary. Icarus 12 leaves the cell models' delayed clock and data undriven, so
 the script refuses it. The cell models have zero delay, so the gate run shows
 X propagation but not timing. Both runs gave no failure and no unknown bit in
-9,244 checks each (logic bench on 551594f). The planted fault
-`tests/faults/short_count.patch` starts the count from one, and the same bench
-then gave 26 failures.
+9,244 checks each (logic bench on b238fed). The planted fault
+`tests/faults/short_count.patch` sets the LFSR's last state one step early,
+and the same bench then gave 26 failures.
 
 `make flow` (`flow/run.sh`, about 45 s) takes the counter through the kit's
 stock OpenROAD flow. Because leakage and not speed counts at 32.768 kHz, the
@@ -199,19 +204,17 @@ placed cell.
 
 | figure | value |
 |---|---|
-| cells | 45 (14 flip-flops, 3 clock buffers, 28 logic), 123 fill cells |
-| cell area | 1001.5 um2 |
-| die | 65.5 x 65.5 um (4289 um2) |
+| cells | 28, 14 of them flip-flops |
+| cell area | 812.9 um2 |
+| die | 3631.9 um2 |
 | violations | 0 |
-| setup slack, slow and fast | 24413.4 ns, 24413.8 ns |
-| hold slack, slow and fast | 0.291 ns, 0.126 ns |
+| setup slack, slow and fast | 24413.3 ns, 24413.8 ns |
+| hold slack, slow and fast | 0.320 ns, 0.136 ns |
 | decap cells | 0 |
-| leakage | 9.19 nA (9.01 nA from OpenSTA's report_power), open against 9 nA |
+| leakage | 7.25 nA (6.98 nA from OpenSTA's report_power) |
 
-These figures come from the flow bench on 546a621. The flow stops at the
+These figures come from the flow bench on b238fed. The flow stops at the
 final database and writes no GDS, and no KLayout DRC of the counter was run.
-The 14 flip-flops leak 5.96 nA, the 28 logic cells (ten of them the
-incrementer's XOR and XNOR cells) 2.96 nA and the clock buffers 0.28 nA.
 
 ## Layout of the repository
 

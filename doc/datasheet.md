@@ -95,7 +95,7 @@ macro 47.7 nA, of which the Pierce core carries 11.2 nA (steady at tt on
 58ecb48 with the core current printed). The remaining 36.5 nA feed the
 regulator, the reference, the power-down control, the amplitude loop, the
 low-pass buffer and the output stage. The counter's leakage at the typical
-library is 9.19 nA on 1.2 V (flow bench on 546a621) and is not in the 75.0 nA.
+library is 7.25 nA on 1.2 V (flow bench on b238fed) and is not in the 75.0 nA.
 
 clk's slower edge takes 258 ns at tt (CI f54dae8). That slow edge is what makes
 the flip-flop's crowbar current so large, and it is an open row: the sharper
@@ -145,23 +145,25 @@ pulling equation. Both are in the performance table.
 
 The counter synchronises amp_ok into the clk domain with two flip-flops,
 holds it until reset and raises clock_ok on the 1,024th counted edge. rst_n
-clears it at once. Its self-checking bench passes with no failure and no
-unknown output after reset on the RTL and on the gate netlist (logic bench on
-551594f). The stock OpenROAD flow routes it with no violation, in 45 cells and
-123 fill cells on a 65.5 by 65.5 um die, with 24.4 us of setup slack and 0.13 ns
-of hold slack at the fast library with a 5 % derate (flow bench on 546a621).
+clears it at once. The count is an 11-bit LFSR that runs only while it counts.
+Its self-checking bench passes with no failure and no unknown output after
+reset on the RTL and on the gate netlist (logic bench on b238fed). The stock
+OpenROAD flow routes it with no violation in 28 cells on a 3,632 um2 die, with
+24.4 us of setup slack and 0.14 ns of hold slack at the fast library with a 5 %
+derate. Its leakage at the typical library on 1.2 V is 7.25 nA (flow bench on
+b238fed).
 
 ## Area
 
 The drawn oscillator core (xo_core) covers 103,810 um2 (CI f54dae8). The
 bounding boxes of its 35 MIM units take 38,560 um2 and those of its 74 device
 and dummy cells 51,240 um2, as read from the GDS that `make layout` writes.
-The counter's die is 4,289 um2 (flow bench on 546a621).
+The counter's die is 3,632 um2 (flow bench on b238fed).
 
 The rest of the macro is not drawn yet. Its 236 MOS devices and 10 resistors,
 at the core's 690 um2 a device, would take about 170,000 um2, and its
-19,700 um2 of MIM plates about 27,600 um2 at the core's spacing. The macro's
-estimated area is therefore about 305,000 um2 (0.31 mm2). This is an estimate
+19,700 um2 of MIM plates about 27,600 um2 at the core's spacing. With the counter, the
+macro's estimated area is therefore about 305,000 um2 (0.31 mm2). This is an estimate
 from device counts, not a layout.
 
 ![xo_core layout](layout.png)
