@@ -216,6 +216,47 @@ placed cell.
 These figures come from the flow bench on b238fed. The flow stops at the
 final database and writes no GDS, and no KLayout DRC of the counter was run.
 
+## The model
+
+`pacexo/model.py` follows the three-point oscillator analysis of An Ultra Low
+Power Frequency Reference For Timekeeping Applications (sections 2.1 to 2.3)
+and the plan's Vittoz loop, with numpy and scipy only.
+
+- The critical transconductance is w^2 Rm (C1 C2 + C0 C1 + C0 C2)^2 / (C1 C2),
+  and the pulling is Cm / (2 (C0 + C1 C2 / (C1 + C2))).
+- The loop starts at I_st = B UT ln(K B) / R. At a gate amplitude V1 the
+  gate's DC level falls by n UT ln I0(x), with x = V1 / (n UT).
+- The swing settles where the loop's current equals the current whose
+  fundamental transconductance, gm 2 I1(x) / (x I0(x)), gives a negative
+  resistance of exactly Rm.
+- The envelope grows at (Rneg - Rm) / (2 Lm) from the crystal's thermal
+  motional current until amp_ok at 0.65 of the settled swing. startup_s adds
+  1,024 clock periods and the 5 ms wake-up limit.
+- The ripple path is one pole from the battery to vreg, followed by the core's
+  period sensitivity to vreg. Period jitter is an estimate from a gate noise
+  density and is labelled as one. Neither is printed by a bench yet.
+
+`tests/test_model.py` checks each relation on a case with a known answer.
+The `model` bench (`pacexo/model_bench.py`) takes the loop's current against
+vgdc, the core's transconductance and the pin loads from a `.dc` sweep and
+`.ac` points of the macro with vgdc held, at the bench's corner, solves the
+model, and then runs the steady search from the model's estimate for the
+transistor swing.
+
+| corner | model swing | transistor swing | swing_error_pct | startup_s (model) |
+|---|---|---|---|---|
+| tt_3v3_27c | 179.5 mV | 201.6 mV | 11.0 % | 0.318 s |
+| ss_1v8_0c | 145.1 mV | 170.6 mV | 14.95 % | 0.453 s |
+| ff_3v6_70c | 261.1 mV | not run to the end | open | 0.232 s |
+
+These figures come from the model bench on e4bcd12. The model leaves out the
+offset that the swing rectifies in the low-pass buffer, which puts vgdc about
+8.5 mV above mean(xi) in the tt and ss searches, so its swing reads low. At ff
+the transistors settle on the high balance (379 mV), so model_swing is open
+there. `tests/faults/no_bessel_shift.patch` drops the Bessel shift; it has no
+[[fault]] entry yet, because the row that it must turn from met to failed is
+open at ff.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -226,7 +267,7 @@ final database and writes no GDS, and no KLayout DRC of the counter was run.
 | benches/ | ngspice decks, the crystal fixture, the counter's testbench, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
 | rtl/ | the clock_ok counter in SystemVerilog |
 | flow/ | the counter's configuration and script for the stock OpenROAD flow |
-| pacexo/ | measurement code, the search benches (settled state, ripple, line) and the stress post script |
+| pacexo/ | measurement code, the search benches (settled state, ripple, line), the model and its bench, and the stress post script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code and the device ranges; tests/faults holds planted faults |
 | doc/ | design review, design failures, the layout picture |
