@@ -24,18 +24,8 @@ GRID_POINTS = 400
 
 def curves_deck(bench, vbat, vgdc_levels, frequency, low, high):
     """The flat macro with vgdc held: a .dc sweep of vgdc, then .op and .ac at each level."""
-    lines = ["model block curves with vgdc held"] + bench.includes(top=False) + [
-        "vbat_source vbat 0 dc %g" % vbat,
-        "vpd_source pd 0 dc 0",
-        "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
-        "xxo xi xo vreg 0 vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_bufboost vsc xo_core",
-        "vsense vsc 0 dc 0",
-        "xout xi vsrep vreg 0 ib_out clk out_stage",
-        "cclk clk 0 {cload_clk}",
-        "vhold vgdc 0 dc %.6f" % vgdc_levels[-1],
-        "vtest xi xo dc 0 ac 1",
-        "cpad_xi xi 0 {xtal_cpad}",
-        "cpad_xo xo 0 {xtal_cpad}",
+    lines = (["model block curves with vgdc held"]
+             + steady.flat_macro(bench, vbat, vgdc_levels[-1]) + [
         spice.SHUNT,
         ".option reltol=1e-4 itl1=1000",
         spice.OPTIONS_MARK,
@@ -62,7 +52,7 @@ def curves_deck(bench, vbat, vgdc_levels, frequency, low, high):
         "end",
         ".endc",
         ".end",
-    ]
+    ])
     return "\n".join(lines) + "\n"
 
 

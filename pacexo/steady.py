@@ -511,9 +511,9 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
     raise spice.SimulationError("no balance after %d trials" % MAX_TRIALS)
 
 
-def impedance_deck(bench, vbat, vgdc, frequency):
-    """.ac of the crystal's pins at the settled bias, with vgdc held and the macro laid flat."""
-    lines = ["impedance at the settled bias"] + bench.includes(top=False) + [
+def flat_macro(bench, vbat, vgdc):
+    """The macro laid flat with vgdc held and a test source between the crystal's pins."""
+    return bench.includes(top=False) + [
         "vbat_source vbat 0 dc %g" % vbat,
         "vpd_source pd 0 dc 0",
         "xregulator vbat 0 pd vreg rst_n ib_trickle ib_boost ib_ampok ib_buf ib_bufboost ib_out regulator",
@@ -523,9 +523,15 @@ def impedance_deck(bench, vbat, vgdc, frequency):
         "cclk clk 0 {cload_clk}",
         "vhold vgdc 0 dc %.6f" % vgdc,
         "vtest xi xo dc 0 ac 1",
-        "cshunt xi xo {xtal_c0}",
         "cpad_xi xi 0 {xtal_cpad}",
         "cpad_xo xo 0 {xtal_cpad}",
+    ]
+
+
+def impedance_deck(bench, vbat, vgdc, frequency):
+    """.ac of the crystal's pins at the settled bias, with vgdc held and the macro laid flat."""
+    lines = ["impedance at the settled bias"] + flat_macro(bench, vbat, vgdc) + [
+        "cshunt xi xo {xtal_c0}",
         spice.SHUNT,
         spice.OPTIONS_MARK,
         ".control",

@@ -160,6 +160,24 @@ module clock_ok_counter_tb;
         check("reset released");
     endtask
 
+    // clock_ok low after 1,023 counted edges, high after 1,024
+    task automatic expect_boundary();
+        run_until(TARGET - 1);
+        expect_state(TARGET - 1, 1'b0);
+        next_edge();
+        expect_state(TARGET, 1'b1);
+    endtask
+
+    // reset with clk running, then raise amp_ok
+    task automatic reset_and_start();
+        pause(100.0, PERIOD - 100.0);
+        assert_reset();
+        pause(2000.0, 10000.0);
+        release_reset();
+        pause(100.0, PERIOD - 100.0);
+        set_amp_ok(1'b1);
+    endtask
+
     task automatic start_case(string name);
         case_name = name;
         cases++;
@@ -259,39 +277,23 @@ module clock_ok_counter_tb;
 
         // amp_ok falls once it was held
         start_case("amp_ok_falls");
-        pause(100.0, PERIOD - 100.0);
-        assert_reset();
-        pause(2000.0, 10000.0);
-        release_reset();
-        pause(100.0, PERIOD - 100.0);
-        set_amp_ok(1'b1);
+        reset_and_start();
         run_until(300);
         pause(100.0, PERIOD - 100.0);
         set_amp_ok(1'b0);
-        run_until(TARGET - 1);
-        expect_state(TARGET - 1, 1'b0);
-        next_edge();
-        expect_state(TARGET, 1'b1);
+        expect_boundary();
         end_case();
 
         // Reset halfway through a count with clk running, then count again
         start_case("reset_mid_count");
-        pause(100.0, PERIOD - 100.0);
-        assert_reset();
-        pause(2000.0, 10000.0);
-        release_reset();
-        pause(100.0, PERIOD - 100.0);
-        set_amp_ok(1'b1);
+        reset_and_start();
         run_until(600);
         pause(100.0, PERIOD - 100.0);
         assert_reset();
         expect_state(0, 1'b0);
         pause(PERIOD + 100.0, 4.0 * PERIOD);
         release_reset();
-        run_until(TARGET - 1);
-        expect_state(TARGET - 1, 1'b0);
-        next_edge();
-        expect_state(TARGET, 1'b1);
+        expect_boundary();
         end_case();
 
         // Release rst_n 2 ns before a rising edge, which must count as the first one
@@ -305,10 +307,7 @@ module clock_ok_counter_tb;
         checks++;
         if (edges_since_reset != 1 || first_high_edge != 1)
             fail("the release did not land 2 ns before a rising edge");
-        run_until(TARGET - 1);
-        expect_state(TARGET - 1, 1'b0);
-        next_edge();
-        expect_state(TARGET, 1'b1);
+        expect_boundary();
         end_case();
 
         // Release rst_n 2 ns after a rising edge, which must not count
@@ -321,10 +320,7 @@ module clock_ok_counter_tb;
         checks++;
         if (edges_since_reset != 0)
             fail("the release did not land 2 ns after a rising edge");
-        run_until(TARGET - 1);
-        expect_state(TARGET - 1, 1'b0);
-        next_edge();
-        expect_state(TARGET, 1'b1);
+        expect_boundary();
         end_case();
 
         // A second run after reset, with amp_ok low for a while
@@ -338,10 +334,7 @@ module clock_ok_counter_tb;
         expect_state(0, 1'b0);
         pause(100.0, PERIOD - 100.0);
         set_amp_ok(1'b1);
-        run_until(TARGET - 1);
-        expect_state(TARGET - 1, 1'b0);
-        next_edge();
-        expect_state(TARGET, 1'b1);
+        expect_boundary();
         end_case();
 
         $display("summary: %0d cases, %0d checks, %0d failures, %0d reset unknowns",
