@@ -143,6 +143,15 @@ Restart operating points dead on the drawn core
    the ripple pair starts both runs from the same guess and held nodes, and
    a run whose rail leaves 1.0 to 1.4 V fails.
 
+   That check then stopped the line bench at every corner (CI run of
+   f38c22c): the first restart at 3.6 V held the regulator at its solution
+   for 1.8 V, and vreg swung from 0.74 to 1.51 V at tt before it settled. The
+   earlier line figures (0.41 to 0.51 ppm, CI run of f54dae8) came from
+   searches that began with that swing. The line bench now takes the macro's
+   own operating point at the new battery before its first restart there,
+   and at ss the spread became 0.073 ppm (line at ss_1v8_0c on 4fad9e8 with
+   this change).
+
 Counter flip-flop in the stress bench
    With the kit's flip-flop on rst_n, the stress deck stopped at ss 1.8 V 0 C
    entering the 50 us pd pulse ('timestep too small' at xi), with 0.5 and

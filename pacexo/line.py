@@ -18,6 +18,10 @@ def main(argv):
         frequencies = []
         for index, vbat in enumerate((low, high)):
             print("battery %.2f V" % vbat, flush=True)
+            # Restarts hold the regulator at the last solution, which belongs to the other
+            # battery; its own operating point gives the regulator's state at this one
+            if index:
+                bench.operating_point("dc %g" % vbat)
             current, state, _, reading = steady.search(bench, state, current, climb=climb,
                                                        battery="dc %g" % vbat,
                                                        name="bias%d_trial" % index)
