@@ -30,9 +30,10 @@ its figure and reason.
 
 ## Results
 
-Figures from the clean-clone CI run of commit f54dae8 (`.ci/run` with an empty
-HOME, the drawn core extracted in every bench). Rows on `signoff/pending` are
-marked open.
+Figures from the clean-clone CI run of commit 86a31c6 (`.ci/run` with an empty
+HOME, the drawn core extracted in every bench). The steady, wake-up, power-on,
+stress and small-signal figures were the same in the CI run of f54dae8. Rows
+on `signoff/pending` are marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
@@ -43,9 +44,9 @@ marked open.
 | clock_duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | steady | open |
 | clock_swing | at least 95 % | 100.1 % | 100.1 % | 99.9 % | steady | met |
 | negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
-| frequency_line | at most 3 ppm | 0.45 ppm | 0.41 ppm | 0.51 ppm | line | met |
-| period_ripple (ripple on d6245a2) | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | ripple | met |
-| ripple_step_agreement (project, ripple on d6245a2) | at most 0.1 ppm | 0.037 ppm | 0.0017 ppm | 0.033 ppm | ripple | met |
+| frequency_line | at most 3 ppm | 0.13 ppm | 0.073 ppm | 0.34 ppm | line | met |
+| period_ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | ripple | met |
+| ripple_step_agreement (project) | at most 0.1 ppm | 0.037 ppm | 0.0017 ppm | 0.033 ppm | ripple | met |
 | wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
 | wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
 | wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
@@ -77,17 +78,17 @@ zero-current state, which the start-up leaves only through leakage in DC. In
 the same run signoff noted that the wakeup and brownout decks reached their
 operating points only through ngspice's transient fallback.
 
-The ripple rows in that CI run read 0.87 ppm at tt and 0.60 ppm at ff, but
+The CI run of f54dae8 read 0.87 ppm of ripple at tt and 0.60 ppm at ff, but
 both runs of each pair had continued one settled run with uic, and vreg rose
-to 3.2 V in them, so those figures describe a rail out of regulation. The
-continuation is gone, and the ripple rows above come from the ripple bench at
-each corner on d6245a2 (doc/failures.rst).
+to 3.2 V in them. Its line figures (0.41 to 0.51 ppm) came from searches that
+began with the regulator held at its state for the other battery. Both are
+mended (doc/failures.rst).
 
-That CI run ended SIGNOFF OPEN for pacexo, with every failure on the pending
-list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after 31.7 minutes of
-wall time and 224 CPU-minutes on an 8-core machine, over the 150 CPU-minute
-budget. The steady search runs 13 times (three corners and ten samples) and
-the ripple and line benches each run it again.
+The CI run of 86a31c6 ended SIGNOFF OPEN for pacexo, with every failure on the
+pending list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after 49.7
+minutes of wall time and 257 CPU-minutes on an 8-core machine, over the
+150 CPU-minute budget. The steady search runs 13 times (three corners and ten
+samples), and the ripple, line and model benches each run it again.
 
 xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
 and pex on the drawn core (103,810 um2), and negative_resistance from .ac on
@@ -247,9 +248,10 @@ transistor swing.
 |---|---|---|---|---|
 | tt_3v3_27c | 179.5 mV | 201.6 mV | 11.0 % | 0.318 s |
 | ss_1v8_0c | 145.1 mV | 170.6 mV | 14.95 % | 0.453 s |
-| ff_3v6_70c | 261.1 mV | not run to the end | open | 0.232 s |
+| ff_3v6_70c | 261.1 mV | 378.7 mV | 31.1 %, open | 0.232 s |
 
-These figures come from the model bench on e4bcd12. The model leaves out the
+These figures come from the model bench on e4bcd12 and, for the transistor
+swing at ff, from the CI run of 86a31c6. The model leaves out the
 offset that the swing rectifies in the low-pass buffer, which puts vgdc about
 8.5 mV above mean(xi) in the tt and ss searches, so its swing reads low. At ff
 the transistors settle on the high balance (379 mV), so model_swing is open

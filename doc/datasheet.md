@@ -70,8 +70,8 @@ pending list with their reasons.
 | gate swing | 100 to 300 mV | 203.9 mV | 170.2 mV | 378.9 mV | open at ff | CI f54dae8 |
 | clock duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | open at ff | CI f54dae8 |
 | clock swing | at least 95 % of vreg | 100.1 % | 100.1 % | 99.9 % | 4.9 % | CI f54dae8 |
-| frequency over battery | at most 3 ppm | 0.45 ppm | 0.41 ppm | 0.51 ppm | 2.5 ppm | CI f54dae8 |
-| period change with ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | 0.98 ppm | ripple on d6245a2 |
+| frequency over battery | at most 3 ppm | 0.13 ppm | 0.073 ppm | 0.34 ppm | 2.7 ppm | CI 86a31c6 |
+| period change with ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | 0.98 ppm | CI 86a31c6 |
 | wake-up, rail settled | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | 3.3 ms | CI f54dae8 |
 | wake-up, bias settled | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | 0.48 ms | CI f54dae8 |
 | regulator phase margin | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | 16.1 deg | CI f54dae8 |
@@ -96,6 +96,10 @@ macro 47.7 nA, of which the Pierce core carries 11.2 nA (steady at tt on
 regulator, the reference, the power-down control, the amplitude loop, the
 low-pass buffer and the output stage. The counter's leakage at the typical
 library is 7.25 nA on 1.2 V (flow bench on b238fed) and is not in the 75.0 nA.
+
+At ff 3.6 V 70 C, on the high balance, the battery current is 425 nA, and the
+core carries 211 nA of it (CI 86a31c6). At ss 1.8 V 0 C it is 50.3 nA, with
+10.5 nA in the core.
 
 clk's slower edge takes 258 ns at tt (CI f54dae8). That slow edge is what makes
 the flip-flop's crowbar current so large, and it is an open row: the sharper
