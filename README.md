@@ -122,7 +122,7 @@ Run the tests and the whole sign-off as CI does:
 
 Both commands first run `make setup`, which installs the Python packages and
 Icarus Verilog when they are missing and checks the other tools. `.ci/run`
-installs make and pip and then calls `make ci`, which takes about 32 minutes
+installs make and pip and then calls `make ci`, which takes about 50 minutes
 of wall time on 8 cores.
 
 ## The drawn core
