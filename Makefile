@@ -16,6 +16,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := $(basename $(notdir $(wildcard blocks/*.sch)))
 NETLISTS := $(patsubst %,build/spice/%.spice,$(CELLS))
 CORE_LEAVES := $(patsubst %,build/spice/%.spice,pierce_core amp_ctrl lpf_buffer)
+KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+COUNTER_WORK := $(abspath build/counter)
+COUNTER_FLOW := ihp-sg13g2/clock_ok_counter/base
 
 .PHONY: all setup netlist layout picture sim test signoff ci clean startup-long clk-crowbar flow
 .DELETE_ON_ERROR:
@@ -35,8 +38,8 @@ setup:
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "missing the klayout Python module"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
-# Netlist the xschem leaf cells
-netlist: $(NETLISTS)
+# Netlist the xschem leaf cells and the routed counter
+netlist: $(NETLISTS) build/spice/clock_ok_counter.spice
 
 build/spice/%.spice: blocks/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
@@ -48,6 +51,16 @@ build/spice/%.spice: blocks/%.sch
 # Schematic of the drawn core for LVS: its three leaves and the level above them
 build/spice/xo_core.spice: $(CORE_LEAVES) spice/xo_core.sp
 	cat $^ > $@
+
+# Route the counter with the stock flow and write it in the kit's transistor cells
+build/spice/clock_ok_counter.spice: rtl/clock_ok_counter.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc) flow/counter_spice.py
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing the stock OpenROAD flow at FLOW_HOME"; exit 1; }
+	@rm -rf $(COUNTER_WORK) && mkdir -p $(COUNTER_WORK) build/spice
+	TMPDIR=/tmp NUM_CORES=2 $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=flow/config.mk WORK_HOME=$(COUNTER_WORK) \
+	  $(COUNTER_WORK)/logs/$(COUNTER_FLOW)/6_report.log > $(COUNTER_WORK)/flow.log 2>&1 || \
+	  { tail -20 $(COUNTER_WORK)/flow.log; exit 1; }
+	$(PYTHON) flow/counter_spice.py $(COUNTER_WORK)/results/$(COUNTER_FLOW)/6_final.odb $(KIT_CELLS) $@
 
 # Draw the core with Magic in batch; Magic leaves the rhigh marker layers out of its GDS
 layout: build/layout/xo_core.gds build/spice/xo_core.spice

@@ -2,6 +2,8 @@ lpf_buffer loop in the whole macro, at the live start-up operating point
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_first_cells.sp
+.include sg13g2_stdcell.spice
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}
@@ -9,7 +11,7 @@ rbat supply vbat 10
 vpd_source pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 * The motional branch is replaced by a test source between xi and xo; C0 and the pads stay.

@@ -2,6 +2,8 @@ power-down battery current
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../build/spice/clock_ok_counter.spice
+.include sg13g2_stdcell.spice
 .include crystal.inc
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 
@@ -10,7 +12,7 @@ vbat_source supply 0 pwl(0 0 100u {vdd})
 rbat supply vbat 10
 rpd vbat pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 .option method=gear reltol=1e-4 klu vntol=1e-5

@@ -2,6 +2,8 @@ power-on with pd low
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_first_cells.sp
+.include sg13g2_stdcell.spice
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 
@@ -11,7 +13,7 @@ rbat supply vbat 10
 vpd pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 .option method=gear reltol=1e-4 klu vntol=1e-5

@@ -2,6 +2,8 @@ long start-up from a small swing, whole macro
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_first_cells.sp
+.include sg13g2_stdcell.spice
 
 * small initial swing: a short pump burst in series with the motional branch
 .param pump_v=1 pump_f=32768 pump_cycles=8 pump_delay=50u
@@ -14,7 +16,7 @@ rbat supply vbat 10
 vpd_source pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 .include shunt.inc

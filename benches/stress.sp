@@ -2,6 +2,8 @@ device voltages over power-down, wake-up and power-on
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_first_cells.sp
+.include sg13g2_stdcell.spice
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 
@@ -12,7 +14,7 @@ rbat supply vbat 10
 vpd_source pd_drive 0 pwl(0 0 0.1m {vdd} 1m {vdd} 1.0001m 0 4m 0 4.0001m {vdd} 4.05m {vdd} 4.0501m 0)
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 * The counter's first flip-flop is left out: on rst_n at the 50 us pd pulse it stops this

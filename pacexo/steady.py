@@ -11,7 +11,8 @@ from pacexo import measure, spice, transient
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-COUNTER_CELLS = ROOT / "spice" / "counter_cells.sp"
+COUNTER = ROOT / "build" / "spice" / "clock_ok_counter.spice"
+FIRST_CELLS = ROOT / "spice" / "counter_first_cells.sp"
 
 # Search trials
 SEARCH_STEP_S = 250e-9
@@ -78,8 +79,6 @@ REGULATOR = "xtop.xregulator"
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
            "v(im)", "v(vc)", transient.CORE]
-FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
-FLOP_CYCLES = 10
 
 
 def corner_value(name):
@@ -166,7 +165,8 @@ class Bench:
         self.anchored = False
 
     def includes(self, top=True):
-        lines = [".include %s" % self.header, ".include %s" % self.netlist]
+        stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+        lines = [".include %s" % self.header, ".include %s" % self.netlist, ".include %s" % stdcells]
         lines += [".include %s" % level for level in self.levels
                   if top or not level.endswith("pacexo.sp")]
         return lines
@@ -180,7 +180,7 @@ class Bench:
             "rbat supply vbat 10",
             "vpd_source pd_drive 0 dc 0",
             "rpd pd_drive pd 1k",
-            "xtop vbat 0 pd xi xo clk pacexo",
+            "xtop vbat 0 pd xi xo clk clock_ok pacexo",
             "cclk clk 0 {cload_clk}",
             spice.SHUNT,
             spice.OPTIONS_MARK,
@@ -619,48 +619,34 @@ def final(bench, state, current):
                                 "offset drift %.2f mV)" % (FINAL_RUNS, vs_drift * 1e3, offset_drift * 1e3))
 
 
-def pwl(time, value):
-    points = ["%.6e %.6f" % pair for pair in zip(time, value)]
-    return "pwl(\n+ " + "\n+ ".join(" ".join(points[index:index + 8])
-                                     for index in range(0, len(points), 8)) + ")"
+def counter_current(bench, vreg, netlist, name):
+    """Quiescent supply current of a clock_ok_counter netlist on a rail at vreg.
 
-
-def flop_current(bench, reading):
-    """Supply current of the counter's first flip-flop on the recorded clk.
-
-    In the macro's own transient the flip-flop stops ngspice with 'timestep too small' at xi,
-    both from its CLK pin on clk and from its current on vreg, so it runs in a deck of its
-    own on the last cycles of the final window, with vreg, amp_ok and rst_n at their means.
-    Its CLK pin is a few fF beside the 50 fF of {cload_clk}, and its current is added to the
-    battery's, which the linear regulator passes through.
+    A short run sets the flip-flops' state, since an operating point leaves them undefined:
+    rst_n is released, amp_ok is high and two clk edges arm the count.  The current is the
+    mean of a window with clk low and one with clk high.
     """
-    raw, edges = reading.edge_table, reading.edges
-    begin = edges[-FLOP_CYCLES - FLOP_SKIP_CYCLES - 1]
-    late = raw["time"] > begin
-    time = np.concatenate(([0.0], raw["time"][late] - begin))
-    clk = np.concatenate(([np.interp(begin, raw["time"], raw["v(clk)"])], raw["v(clk)"][late]))
+    if not netlist.is_file():
+        raise spice.SimulationError("%s is missing: run make netlist first" % netlist)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    levels = {node: reading.mean(node) for node in ("v(xtop.vreg)", "v(xtop.amp_ok)", "v(xtop.rst_n)")}
-    lines = ["counter flip-flop on the recorded clk", ".include %s" % bench.header,
-             ".include %s" % stdcells, ".include %s" % COUNTER_CELLS,
-             "vclk clk 0 %s" % pwl(time, clk),
-             "vrail rail 0 dc %.6f" % levels["v(xtop.vreg)"],
-             "vsense rail vreg dc 0",
-             "vamp_ok amp_ok 0 dc %.6f" % levels["v(xtop.amp_ok)"],
-             "vrst_n rst_n 0 dc %.6f" % levels["v(xtop.rst_n)"],
-             "xcells clk amp_ok rst_n vreg 0 counter_cells",
-             ".option method=gear reltol=1e-4",
-             ".tran 1n %g 0 50n" % time[-1],
-             ".control", "set num_threads=1", "save i(vsense) v(xcells.q1)", "run",
-             "meas tran flop_a avg i(vsense) from=%g to=%g" % (edges[-FLOP_CYCLES - 1] - begin, edges[-1] - begin),
-             "meas tran flop_q avg v(xcells.q1) from=%g to=%g" % (edges[-FLOP_CYCLES - 1] - begin, edges[-1] - begin),
-             'echo "flop_current = $&flop_a"', 'echo "flop_level = $&flop_q"',
-             ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", bench.folder, "flop")
-    current, level = spice.log_value(log, "flop_current"), spice.log_value(log, "flop_level")
-    print("counter flip-flop: %.2f nA from vreg, Q at %.3f V with amp_ok at %.3f V and rst_n at %.3f V"
-          % (current * 1e9, level, levels["v(xtop.amp_ok)"], levels["v(xtop.rst_n)"]), flush=True)
-    return abs(current)
+    lines = ["counter quiescent current", ".include %s" % bench.header,
+             ".include %s" % stdcells, ".include %s" % netlist,
+             "vrail rail 0 dc %.6f" % vreg,
+             "vsense rail vdd dc 0",
+             "vclk clk 0 pulse(0 %.6f 2u 5n 5n 1u 2u)" % vreg,
+             "vrst_n rst_n 0 pwl(0 0 1u 0 1.005u %.6f)" % vreg,
+             "vamp_ok amp_ok 0 dc %.6f" % vreg,
+             "xcounter clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
+             "cclock_ok clock_ok 0 10f",
+             ".option reltol=1e-4",
+             ".tran 5n 7u",
+             ".control", "set num_threads=1", "save i(vsense)", "run",
+             "meas tran low avg i(vsense) from=5.2u to=5.9u",
+             "meas tran high avg i(vsense) from=6.2u to=6.9u",
+             "let quiescent = 0.5 * (low + high)",
+             'echo "quiescent = $&quiescent"', ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", bench.folder, name)
+    return spice.log_value(log, "quiescent")
 
 
 def figures(bench, reading, trials):
@@ -671,12 +657,16 @@ def figures(bench, reading, trials):
     inside = measure.window(time, edges)
     raw = reading.edge_table
     late = raw["time"] >= edges[0]
+    # The transient carries the counter's first cells; the rest of the routed counter is static
     macro = -reading.mean("i(vbat_source)")
-    flop = flop_current(bench, reading)
+    counter = counter_current(bench, vreg, COUNTER, "counter")
+    first_cells = counter_current(bench, vreg, FIRST_CELLS, "first_cells")
+    print("counter: %.2f nA quiescent, %.2f nA of it in its first cells"
+          % (counter * 1e9, first_cells * 1e9), flush=True)
     result = {
-        "ibat_na": (macro + flop) * 1e9,
+        "ibat_na": (macro + counter - first_cells) * 1e9,
         "ibat_macro_na": macro * 1e9,
-        "flop_na": flop * 1e9,
+        "counter_na": counter * 1e9,
         "core_na": reading.mean(transient.CORE) * 1e9,
         "freq_hz": reading.frequency(),
         "freq_xi_hz": 1.0 / measure.period(measure.mean_crossings(time[inside], table["v(xi)"][inside]),
