@@ -17,12 +17,18 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vs}
 T {weak inversion; shares M1's current, gm adds} 490 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M9A l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=xi}
-C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=xi}
-T {bias resistor, gate at vss: about 0.3 GOhm settled, its threshold tracks M1 VGS} 890 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=mid}
+T {bias resistor, first half, gate at vss: its threshold tracks M1 VGS} 890 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M9B l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 sig_type=std_logic lab=xi}
+C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -30 0 1 {name=l20 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1220 0 0 1 {name=l21 sig_type=std_logic lab=mid}
+T {second half; both wells sit on the middle node, so neither pin's swing biases a well and the pair does not rectify} 1290 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p13 lab=xi}
 C {iopin.sym} -400 -470 0 0 {name=p14 lab=xo}
 C {iopin.sym} -400 -440 0 0 {name=p15 lab=vs}

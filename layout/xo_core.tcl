@@ -67,7 +67,8 @@ set rows {
     {m8k  sg13_lv_pmos {w 0.8 l 1} {ck dm n7k vreg}}
     {mip  sg13_hv_pmos {w 0.3 l 2} {amp_ok ck vreg vreg}}
     {m2   sg13_lv_pmos {w 2 l 4} {xo xi vs vs}}
-    {m9   sg13_hv_pmos {w 0.3 l 10} {xo vss xi xi}}
+    {m9a  sg13_hv_pmos {w 0.3 l 5} {xo vss mid mid}}
+    {m9b  sg13_hv_pmos {w 0.3 l 5} {xi vss mid mid}}
   }
   {
     {mt1a sg13_lv_nmos {w 0.3 l 10} {ib_trickle ib_trickle t1 vss}}
