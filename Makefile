@@ -54,7 +54,7 @@ layout: build/layout/xo_core.gds build/spice/xo_core.spice
 
 build/layout/xo_core.gds: layout/xo_core.tcl layout/mark_resistors.py layout/resistor_cell.py
 	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/resistor_cell.py replica_resistor 0.5u 108u 79 build/layout
+	$(KLAYOUT_PYTHON) layout/resistor_cell.py replica_resistor 0.5u 155u 79 build/layout
 	cd build/layout && rm -f *.mag xo_core.gds && \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/xo_core.tcl > magic.log 2>&1 < /dev/null
 	@grep -q '^xo_core: bounding box' build/layout/magic.log || { tail -5 build/layout/magic.log; exit 1; }

@@ -5,31 +5,31 @@ V {}
 S {}
 E {}
 T {Vittoz amplitude control} -400 -600 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M3A l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M3A l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=d3}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgdc}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {K = 1.25 against core M1, as two halves beside it in common centroid} 90 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3B l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {K = 2 copies of core M1, matched to M1} 90 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3B l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vgdc}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {second half of M3} 490 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R1 w=0.5u l=108u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {second copy of M1} 490 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R1 w=0.5u l=155u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 800 30 0 1 {name=l10 sig_type=std_logic lab=r12}
-T {degeneration, 4 segments set I_st with K B = 2.5} 890 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R2 w=0.5u l=108u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {degeneration, 4 x 0.46 MOhm sets I_st with K B = 4} 890 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R2 w=0.5u l=155u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l11 sig_type=std_logic lab=r12}
 C {lab_pin.sym} 1200 30 0 1 {name=l12 sig_type=std_logic lab=r23}
 T {degeneration segment} 1290 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5u l=108u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=0.5u l=155u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l13 sig_type=std_logic lab=r23}
 C {lab_pin.sym} 0 230 0 1 {name=l14 sig_type=std_logic lab=r34}
 T {degeneration segment} 90 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=R4 w=0.5u l=108u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=R4 w=0.5u l=155u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 1 {name=l15 sig_type=std_logic lab=r34}
 C {lab_pin.sym} 400 230 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {degeneration segment} 490 160 0 0 0.2 0.2 {}
@@ -159,19 +159,19 @@ C {lab_pin.sym} 780 1200 0 0 {name=l98 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 820 1230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1200 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {replica of core M1 at zero swing, quarter W} 890 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M3RA l=4u w=0.625u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M3RA l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l101 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 1180 1200 0 0 {name=l102 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 1230 0 1 {name=l103 sig_type=std_logic lab=s3r}
 C {lab_pin.sym} 1220 1200 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {replica K = 1.25, matched to M1R} 1290 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M3RB l=4u w=0.625u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica K = 2, matched to M1R} 1290 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M3RB l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l105 sig_type=std_logic lab=pr}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 1430 0 1 {name=l107 sig_type=std_logic lab=s3r}
 C {lab_pin.sym} 20 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {replica K second unit} 90 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 1400 0 0 {name=RR w=0.5u l=108u model=rhigh body=vss spiceprefix=X b=79 m=1}
+C {sg13g2_pr/rhigh.sym} 400 1400 0 0 {name=RR w=0.5u l=155u model=rhigh body=vss spiceprefix=X b=79 m=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l109 sig_type=std_logic lab=s3r}
 C {lab_pin.sym} 400 1430 0 1 {name=l110 sig_type=std_logic lab=vss}
 T {replica degeneration, 80 segments = 20 R, so I_st / 20} 490 1360 0 0 0.2 0.2 {}

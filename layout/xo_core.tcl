@@ -26,15 +26,15 @@ set cap_pitch 30.0
 # between dummies.
 set rows {
   {
-    {dn1  sg13_hv_nmos {w 2.5 l 4} {vss vss vss vss}}
-    {m3a  sg13_hv_nmos {w 2.5 l 4} {d3 vgdc s3 vss}}
+    {dn1  sg13_hv_nmos {w 4 l 4} {vss vss vss vss}}
+    {m3a  sg13_hv_nmos {w 4 l 4} {d3 vgdc s3 vss}}
     {m1   sg13_hv_nmos {w 4 l 4} {xo xi vsc vss}}
-    {m3b  sg13_hv_nmos {w 2.5 l 4} {d3 vgdc s3 vss}}
-    {dn2  sg13_hv_nmos {w 2.5 l 4} {vss vss vss vss}}
+    {m3b  sg13_hv_nmos {w 4 l 4} {d3 vgdc s3 vss}}
+    {dn2  sg13_hv_nmos {w 4 l 4} {vss vss vss vss}}
     {dn3  sg13_hv_nmos {w 1 l 4} {vss vss vss vss}}
-    {m3ra sg13_hv_nmos {w 0.625 l 4} {pr vr s3r vss}}
+    {m3ra sg13_hv_nmos {w 1 l 4} {pr vr s3r vss}}
     {m1r  sg13_hv_nmos {w 1 l 4} {vr vr vss vss}}
-    {m3rb sg13_hv_nmos {w 0.625 l 4} {pr vr s3r vss}}
+    {m3rb sg13_hv_nmos {w 1 l 4} {pr vr s3r vss}}
     {dn4  sg13_hv_nmos {w 1 l 4} {vss vss vss vss}}
     {mkd  sg13_hv_nmos {w 1 l 4} {ib_ampok vr vss vss}}
     {mkn  sg13_hv_nmos {w 1 l 4} {ck vr vss vss}}
@@ -42,10 +42,10 @@ set rows {
     {mks  sg13_hv_nmos {w 0.5 l 10} {pr ib_ampok vss vss}}
     {min  sg13_hv_nmos {w 0.3 l 2} {amp_ok ck vss vss}}
     {m4   sg13_lv_nmos {w 2 l 1} {dm vs d3 vss}}
-    {r1   rhigh {w 0.5 l 108 bar 0} {r12 s3 vss}}
-    {r2   rhigh {w 0.5 l 108 bar 0} {r12 r23 vss}}
-    {r3   rhigh {w 0.5 l 108 bar 0} {r34 r23 vss}}
-    {r4   rhigh {w 0.5 l 108 bar 0} {r34 vss vss}}
+    {r1   rhigh {w 0.5 l 155 bar 0} {r12 s3 vss}}
+    {r2   rhigh {w 0.5 l 155 bar 0} {r12 r23 vss}}
+    {r3   rhigh {w 0.5 l 155 bar 0} {r34 r23 vss}}
+    {r4   rhigh {w 0.5 l 155 bar 0} {r34 vss vss}}
     {rr   kitcell replica_resistor {s3r vss vss}}
   }
   {
