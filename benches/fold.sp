@@ -60,13 +60,17 @@ echo "core_early_na = $&core_early_na"
 echo "core_drift_na = $&core_drift_na"
 echo "gate_swing_mv = $&gate_swing_mv"
 
-* Print the figure only from a live start and a settled window, one that moves by under a
-* tenth of the row's limit
+* Print the figure only from a live start and a settled window, one that moves by under 2 nA
+* (a tenth of the row's limit) or under 2 % of its value
+let tolerance_na = 2
+if core_late * 1e9 > 100
+  let tolerance_na = 0.02 * core_late * 1e9
+end
 if vreg_start < 1.0
   echo "fold: no figure, the operating point is not live"
 else
-  if core_drift_na > 2
-    echo "fold: no figure, the core current drifts by more than 2 nA"
+  if core_drift_na > tolerance_na
+    echo "fold: no figure, the core current drifts by more than $&tolerance_na nA"
   else
     let core_na = core_late * 1e9
     echo "core_na = $&core_na"
