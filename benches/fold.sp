@@ -25,10 +25,10 @@ cpad_xo xo 0 {xtal_cpad}
 .include shunt.inc
 
 * The default reltol keeps ngspice's own operating point live at ff_3v6_70c, where 1e-4 sends
-* it to the transient fallback.  Steps over 0.25 us, and gear at 0.25 us, stop with
-* 'timestep too small' at the output stage's edges.
+* it to the transient fallback.  Steps of 0.25 us and more stop with 'timestep too small' where
+* the output stage's replica node switches.
 .option method=trap
-.tran 1u 6m 0 0.25u
+.tran 1u 6m 0 0.1u
 
 .control
 set num_threads=1
