@@ -44,14 +44,13 @@ SETTLED_BIAS_NA = 1.0       # core current with vgdc held at its settled level, 
 MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motional current over gx
 
 # Balance found by this search at each corner with --samples 0; every run and mismatch sample
-# climbs from START_FRACTION of it.  At ff_3v6_70c the loop's regulating branch bottoms out
-# near 84 kOhm at 314 nA, just above the crystal's 80 kOhm (CI run of e4eaf5e, climbing from
-# 285 nA), and at 285 nA its first trial did not settle in the next run; the entry is the
-# balance that the climb then reached, 427 nA.
+# climbs from START_FRACTION of it.  At ff_3v6_70c the search stops at its dead operating
+# point, so the entry there is where a sinusoidal motional drive in place of the crystal reads
+# 80 kOhm on the extracted macro, near 288 nA.
 BALANCE_A = {
-    "tt_3v3_27c": 217e-9,
-    "ss_1v8_0c": 201e-9,
-    "ff_3v6_70c": 427e-9,
+    "tt_3v3_27c": 215e-9,
+    "ss_1v8_0c": 190e-9,
+    "ff_3v6_70c": 288e-9,
 }
 
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
