@@ -2,6 +2,8 @@ core current under a large motional drive switched on from rest
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_first_cells.sp
+.include sg13g2_stdcell.spice
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}
@@ -9,7 +11,7 @@ rbat supply vbat 10
 vpd_source pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 * A sinusoidal current at the crystal's series resonance stands in for the motional branch.
