@@ -14,7 +14,7 @@ def main(argv):
     try:
         # Search the balance at the lowest battery, then move on from it
         state = bench.operating_point("dc %g" % low)
-        current, climb = steady.balance_guess(), True
+        current = steady.balance_guess()
         frequencies = []
         for index, vbat in enumerate((low, high)):
             print("battery %.2f V" % vbat, flush=True)
@@ -22,10 +22,9 @@ def main(argv):
             # battery; its own operating point gives the regulator's state at this one
             if index:
                 bench.operating_point("dc %g" % vbat)
-            current, state, _, reading = steady.search(bench, state, current, climb=climb,
+            current, state, _, reading = steady.search(bench, state, current,
                                                        battery="dc %g" % vbat,
                                                        name="bias%d_trial" % index)
-            climb = False
             vgdc = state.means["v(xtop.vgdc)"]
             frequency, reactance = steady.ac_frequency(bench, vbat, vgdc, "impedance_%d" % index)
             frequencies.append(frequency)

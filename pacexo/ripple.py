@@ -5,7 +5,11 @@ import sys
 
 from pacexo import measure, spice, steady
 
-WINDOW_CYCLES = 16
+# From a settled state the change of period grows over the first cycles after the ripple
+# starts, and the two steps agreed within 0.037 to 0.038 ppm for every window of 4 to 16
+# cycles after 2 to 6 skipped ones (ripple at tt_3v3_27c on 384de4d)
+SKIP_CYCLES = 2
+WINDOW_CYCLES = 4
 STEPS_S = (20e-9, 10e-9)
 AGREEMENT_PPM = 0.1
 
@@ -19,8 +23,8 @@ def battery(ripple):
 
 def period(bench, state, current, ripple, step, name):
     """Least-squares period of the motional current's zero crossings after the restart."""
-    reading = bench.run(state, current, steady.SKIP_CYCLES + WINDOW_CYCLES + 1, name,
-                        battery=battery(ripple), step=step)
+    reading = bench.run(state, current, SKIP_CYCLES + WINDOW_CYCLES + 1, name,
+                        battery=battery(ripple), step=step, skip=SKIP_CYCLES)
     return measure.period(reading.edges, WINDOW_CYCLES), reading
 
 

@@ -17,26 +17,39 @@ COUNTER_CELLS = ROOT / "spice" / "counter_cells.sp"
 SEARCH_STEP_S = 250e-9
 SKIP_CYCLES = 6              # first fast settling after a restart
 FIT_CYCLES = 5               # window of the settling fit
-FIT_WINDOWS = 8
+FIT_WINDOWS = 7
+# The mean of xo climbs at a near constant rate in every run, 0.45 mV a cycle even in the
+# final window at ss_1v8_0c (steady on 384de4d), towards no level that a fit of one run can
+# find.  In the fit it pulled the common ratio to its limit, so that vs and vgdc missed their
+# targets by up to 20 mV, and it set the scale of every step.  It restarts where it is.
+FREE_NODES = ("v(xo)",)
 READ_CYCLES = 20             # negative resistance over the last cycles of a run
 SEARCH_SETTLED_V = 2e-3
 SEARCH_DRIFT_V = 1.5e-3
 # A fit whose slow mode nears the ratio limit can ask for a step of 40 mV or more, and a
-# restart that far out threw the loop off at tt_3v3_27c, so each restart moves at most this.
+# restart that far out threw the loop off at tt_3v3_27c.  So a restart moves by at most
+# MAX_SHIFT_V, or by TRUST_FACTOR times the change that its run has itself shown, whichever
+# is larger: from rest the first run sees 40 mV of its 60 mV still to come.
 MAX_SHIFT_V = 15e-3
+TRUST_FACTOR = 1.5
 SETTLE_RUNS = 8
 MAX_TRIALS = 12
 TOLERANCE = 0.05
 RAIL_MAX_V = 1.4             # the rail's peak limit of the wake-up rows
 CLIMB_FACTOR = 1.1
 FINE_FACTOR = 1.03
-START_FRACTION = 0.95
+# Fall of the settled negative resistance per unit of log current near the balance: 305 kOhm
+# from 206 to 227 nA in the tt_3v3_27c search on 384de4d.  It only sizes a step before two
+# trials on one side give their own slope.
+LOSS_SLOPE_OHM = 300e3
 
 # Final window
 FINAL_STEP_S = 100e-9        # the crystal test rings down at this step
 MEASURE_CYCLES = 40
-FINAL_SKIP_CYCLES = 20       # the restart's own transient
+FINAL_SKIP_CYCLES = 10       # the restart's own transient
 FINAL_SETTLED_V = 1e-3
+# The envelope moves by (rneg - Rm) / (2 Lm): 0.1 %/ms is 10 % of Rm
+FINAL_ENVELOPE_PCT_PER_MS = 0.1
 FINAL_RUNS = 3
 
 LOAD_CAP_F = 6.1e-12
@@ -44,7 +57,7 @@ SETTLED_BIAS_NA = 1.0       # core current with vgdc held at its settled level, 
 MOTIONAL_GAIN = 1e-6         # gx of benches/crystal.inc: v(im) holds the motional current over gx
 
 # Balance found by this search at each corner with --samples 0; every run and mismatch sample
-# climbs from START_FRACTION of it.  At ff_3v6_70c the loop's regulating branch bottoms out
+# starts from it.  At ff_3v6_70c the loop's regulating branch bottoms out
 # near 84 kOhm at 314 nA, just above the crystal's 80 kOhm (CI run of e4eaf5e, climbing from
 # 285 nA), and at 285 nA its first trial did not settle in the next run; the entry is the
 # balance that the climb then reached, 427 nA.
@@ -140,6 +153,14 @@ class State:
         values = ["%s=%.9g" % (node, self.means[node] + current * self.deviations[node])
                   for node in STATE_NODES + CRYSTAL_NODES]
         return ".ic " + " ".join(values)
+
+    def blend(self, other, weight):
+        """This state moved by weight towards other, node by node."""
+        means = {node: value + weight * (other.means[node] - value)
+                 for node, value in self.means.items()}
+        deviations = {node: value + weight * (other.deviations[node] - value)
+                      for node, value in self.deviations.items()}
+        return State(means, deviations)
 
 
 class Bench:
@@ -343,7 +364,7 @@ class Bench:
         the restart itself leaves a transient of about 0.6 ms at ff_3v6_70c that the fit
         reads as the same change each time.
         """
-        cycles = SKIP_CYCLES + FIT_CYCLES * FIT_WINDOWS
+        cycles = SKIP_CYCLES + FIT_CYCLES * FIT_WINDOWS + 1
         watched = ("v(xtop.vs)", "v(xtop.vgdc)")
         previous = None
         for attempt in range(SETTLE_RUNS):
@@ -354,15 +375,21 @@ class Bench:
                      if previous else float("inf"))
             vs_drift = reading.drift()[1]
             print("  run %d: rneg %.1f kOhm, vs drift %+.2f mV, to come vs %+.2f mV, vgdc %+.2f mV, "
-                  "xi %+.2f mV, ratio %.3f, target moved %.2f mV"
+                  "xi %+.2f mV, ratio %.3f, seen %.2f mV, target moved %.2f mV"
                   % (attempt, reading.negative_resistance() / 1e3, vs_drift * 1e3,
                      remaining["v(xtop.vs)"] * 1e3, remaining["v(xtop.vgdc)"] * 1e3,
-                     remaining["v(xi)"] * 1e3, remaining["ratio"], moved * 1e3), flush=True)
+                     remaining["v(xi)"] * 1e3, remaining["ratio"], remaining["seen"] * 1e3,
+                     moved * 1e3), flush=True)
             coming = min(max(abs(remaining[node]) for node in watched), moved)
             if coming < SEARCH_SETTLED_V and abs(vs_drift) < SEARCH_DRIFT_V:
                 return reading, state
             previous = state
         raise spice.SimulationError("%s: the bias did not settle in %d runs" % (name, SETTLE_RUNS))
+
+
+def shift_limit(seen):
+    """Largest move of a restart after a run whose fitted windows changed by seen."""
+    return max(MAX_SHIFT_V, TRUST_FACTOR * seen)
 
 
 class Reading:
@@ -399,28 +426,43 @@ class Reading:
         return 1.0 / measure.period(self.edges, self.cycles)
 
     def remaining(self):
-        """Change still to come at each slow node, from the window means of this run."""
+        """Change still to come at each slow node, from the window means of this run.
+
+        The entry "ratio" is the fit's slowest ratio, and "seen" the largest change of a
+        fitted node over the fitted windows.  Nodes in FREE_NODES have no change to come.
+        """
+        fitted = [node for node in STATE_NODES if node not in FREE_NODES]
+        # Windows end at the last edge
+        edges = self.edges[(self.edges.size - 1) % FIT_CYCLES:]
         windows = np.column_stack([
-            measure.window_means(self.time, self.table[node], self.edges, FIT_CYCLES)
-            for node in STATE_NODES])
-        change, ratio = measure.geometric_remainder(windows[-FIT_WINDOWS:])
-        result = dict(zip(STATE_NODES, change))
+            measure.window_means(self.time, self.table[node], edges, FIT_CYCLES)
+            for node in fitted])[-FIT_WINDOWS:]
+        change, ratio = measure.geometric_remainder(windows)
+        self.base = dict(zip(fitted, windows[-1]))
+        result = dict(zip(fitted, change))
+        result.update({node: 0.0 for node in FREE_NODES})
         result["ratio"] = ratio
+        result["seen"] = float(np.max(np.abs(windows[-1] - windows[0])))
         return result
 
     def state(self, remaining):
-        """Restart state at the last peak of the current, moved by the change still to come."""
+        """Restart state at the last peak of the current, moved by the change still to come.
+
+        A fitted node's change is counted from its last window's mean, a free node restarts
+        at its mean over the last cycle.
+        """
         edges = self.last(1)
         window = (self.time >= edges[0]) & (self.time <= edges[-1])
         peak = np.nonzero(window)[0][np.argmax(self.table["i(vmot)"][window])]
         amplitude = self.motional_current(edges)
         means, deviations = {}, {}
-        # Scale the step so that no node moves by more than MAX_SHIFT_V
+        # Scale the step so that no node moves by more than its limit
         largest = max(abs(remaining[node]) for node in STATE_NODES)
-        scale = min(1.0, MAX_SHIFT_V / largest) if largest > 0 else 1.0
+        limit = shift_limit(remaining.get("seen", 0.0))
+        scale = min(1.0, limit / largest) if largest > 0 else 1.0
         for node in STATE_NODES:
             mean = self.mean(node, edges)
-            means[node] = mean + scale * remaining[node]
+            means[node] = self.base.get(node, mean) + scale * remaining[node]
             deviations[node] = (self.table[node][peak] - mean) / amplitude
         for node in CRYSTAL_NODES:
             means[node] = 0.0
@@ -440,14 +482,38 @@ class Reading:
         return offset, vs_drift, offsets[1] - offsets[0], envelope
 
 
-def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
+def start_state(settled, current):
+    """Restart state for a trial at current, from the settled trials so far.
+
+    The settled bias moves by tens of mV per 10 % of current, so a trial between two settled
+    ones starts from their blend, linear in log current, and one beyond them from the line
+    through the two nearest, at most one span out.  With a single settled trial its own
+    state is taken.
+    """
+    ranked = sorted(settled, key=lambda item: abs(math.log(item[0] / current)))
+    if len(ranked) == 1:
+        return ranked[0][1]
+    (near, near_state), (far, far_state) = ranked[:2]
+    if near == far:
+        return near_state
+    weight = math.log(current / near) / math.log(far / near)
+    return near_state.blend(far_state, min(max(weight, -1.0), 1.0))
+
+
+def step_ratio(excess, slope):
+    """Ratio of the next current on one side of the balance, at most CLIMB_FACTOR."""
+    return min(CLIMB_FACTOR, math.exp(abs(excess) / slope))
+
+
+def search(bench, state, start, battery="dc {vdd}", name="trial"):
     """Motional current at which the circuit's loss equals Rm, the first one from below.
 
-    The current climbs by CLIMB_FACTOR from START_FRACTION of start while the circuit reads
-    more negative resistance than Rm, so the search meets the balance that a start-up from
-    noise reaches and never one beyond it.  Then each guess lies inside the bracket, by the
-    Illinois form of regula falsi.  Each trial restarts from the settled state of the trial
-    nearest in current.
+    The first trial runs at start.  While the circuit reads more negative resistance than
+    Rm the current climbs, so the search meets the balance that a start-up from noise
+    reaches and never one beyond it; while it reads less, the current falls.  Each step is
+    sized from the excess and the loss's slope (LOSS_SLOPE_OHM until two trials on that side
+    give their own), and is at most CLIMB_FACTOR.  Once the balance is bracketed each guess
+    lies inside the bracket, by the Illinois form of regula falsi.
 
     A start-up grows slowly enough for the bias to follow it.  Where a step of the climb reads
     more negative resistance than the trial below it, the bias may have left its branch only
@@ -456,13 +522,13 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
     """
     above, below = None, None        # [current, excess] with excess > 0 and < 0
     side = 0
-    current = start * (START_FRACTION if climb else 1.0)
+    current = start
     settled = []                     # (current, state)
     last = None                      # (current, rneg) of the last trial kept on the climb
     folded = False
     for count in range(MAX_TRIALS):
         if settled:
-            state = min(settled, key=lambda item: abs(math.log(item[0] / current)))[1]
+            state = start_state(settled, current)
         print("trial %d: %.1f nA" % (count, current * 1e9), flush=True)
         reading, state = bench.settle(state, current, "%s%d" % (name, count), battery)
         settled.append((current, state))
@@ -487,6 +553,13 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
             print("trial %d: rneg still rises, so the bias branch ends below %.1f nA"
                   % (count, current * 1e9), flush=True)
             folded = True
+        # The slope of the loss from the previous trial on the same side, where it falls
+        slope = LOSS_SLOPE_OHM
+        previous = above if excess > 0 else below
+        if previous is not None and previous[0] != current:
+            measured = (previous[1] - excess) / math.log(current / previous[0])
+            if measured > 0:
+                slope = measured
         if below is None:
             last = (current, resistance)
         # more negative resistance than Rm: the amplitude grows, the balance lies above
@@ -499,10 +572,10 @@ def search(bench, state, start, climb=True, battery="dc {vdd}", name="trial"):
                 above[1] *= 0.5
             below, side = [current, excess], -1
         if below is None:
-            current *= CLIMB_FACTOR
+            current *= step_ratio(excess, slope)
             continue
         if above is None:
-            current /= CLIMB_FACTOR
+            current /= step_ratio(excess, slope)
             continue
         (x0, y0), (x1, y1) = above, below
         current = x1 - y1 * (x1 - x0) / (y1 - y0)
@@ -611,6 +684,10 @@ def final(bench, state, current):
         offset, vs_drift, offset_drift, envelope = reading.drift()
         print("final %d: vs drift %.3f mV, offset drift %.3f mV, envelope %.3f %%/ms"
               % (attempt, vs_drift * 1e3, offset_drift * 1e3, envelope), flush=True)
+        # A moving envelope is a current off the balance, which no rerun at it can mend
+        if abs(envelope) >= FINAL_ENVELOPE_PCT_PER_MS:
+            raise spice.SimulationError("the final window's envelope moves %.3f %%/ms, at most "
+                                        "%g allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
         if max(abs(vs_drift), abs(offset_drift)) < FINAL_SETTLED_V:
             return reading
         remaining = reading.remaining()

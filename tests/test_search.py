@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from pacexo import steady
@@ -32,6 +33,14 @@ def two_balances(current):
     return falling(current) + 515e3 * math.exp((current - 470e-9) / 60e-9)
 
 
+def settled_state(current):
+    # settled bias falls by 40 mV per unit of log current, as vs does near the tt balance
+    means = {node: 0.6 - 0.04 * math.log(current / 200e-9) for node in steady.STATE_NODES}
+    means.update({node: 0.0 for node in steady.CRYSTAL_NODES})
+    deviations = {node: 1e3 for node in steady.STATE_NODES + steady.CRYSTAL_NODES}
+    return steady.State(means, deviations)
+
+
 class FakeBench:
     rm = 80e3
 
@@ -41,7 +50,7 @@ class FakeBench:
 
     def settle(self, state, current, name, battery="dc {vdd}"):
         self.calls.append((current, state))
-        return FakeReading(current, self.loss), "settled at %.4g" % current
+        return FakeReading(current, self.loss), settled_state(current)
 
 
 def test_search_finds_balance():
@@ -64,14 +73,57 @@ def test_search_takes_the_first_balance():
     assert abs(two_balances(current) - 80e3) < steady.TOLERANCE * 80e3
 
 
-def test_each_trial_starts_from_the_nearest_settled_state():
+def test_search_steps_by_the_slope_of_the_loss():
+    # 3 % below the balance the first step lands within the tolerance
     bench = FakeBench()
-    steady.search(bench, "rest", 200e-9)
+    current, _, trials, _ = steady.search(bench, "rest", 175e-9)
+    assert trials == 2
+    assert current == pytest.approx(180e-9, rel=0.02)
+
+
+def test_first_trial_starts_from_the_given_state():
+    bench = FakeBench()
+    steady.search(bench, "rest", 150e-9)
     assert bench.calls[0][1] == "rest"
-    for index, (current, state) in enumerate(bench.calls[1:], start=1):
-        earlier = [done for done, _ in bench.calls[:index]]
-        nearest = min(earlier, key=lambda done: abs(math.log(done / current)))
-        assert state == "settled at %.4g" % nearest
+    assert bench.calls[0][0] == pytest.approx(150e-9)
+
+
+def test_second_trial_starts_from_the_first_settled_state():
+    bench = FakeBench()
+    steady.search(bench, "rest", 150e-9)
+    first, second = bench.calls[0][0], bench.calls[1][1]
+    assert second.means == settled_state(first).means
+
+
+def test_start_state_between_two_settled_trials_is_their_blend():
+    node = steady.STATE_NODES[0]
+    settled = [(200e-9, settled_state(200e-9)), (240e-9, settled_state(240e-9))]
+    for current in (210e-9, 230e-9):
+        state = steady.start_state(settled, current)
+        assert state.means[node] == pytest.approx(settled_state(current).means[node], abs=1e-9)
+    # either order of the settled trials
+    state = steady.start_state(settled[::-1], 225e-9)
+    assert state.means[node] == pytest.approx(settled_state(225e-9).means[node], abs=1e-9)
+
+
+def test_start_state_beyond_settled_trials_goes_at_most_one_span_out():
+    node = steady.STATE_NODES[0]
+    settled = [(200e-9, settled_state(200e-9)), (210e-9, settled_state(210e-9))]
+    near = steady.start_state(settled, 215e-9)
+    assert near.means[node] == pytest.approx(settled_state(215e-9).means[node], abs=1e-9)
+    far = steady.start_state(settled, 300e-9)
+    assert far.means[node] == pytest.approx(2 * settled[1][1].means[node] - settled[0][1].means[node])
+
+
+def test_step_ratio_is_bounded_and_symmetric():
+    assert steady.step_ratio(5e3, 300e3) == pytest.approx(math.exp(5e3 / 300e3))
+    assert steady.step_ratio(-5e3, 300e3) == steady.step_ratio(5e3, 300e3)
+    assert steady.step_ratio(200e3, 300e3) == steady.CLIMB_FACTOR
+
+
+def test_shift_limit_follows_the_change_seen():
+    assert steady.shift_limit(0.0) == steady.MAX_SHIFT_V
+    assert steady.shift_limit(40e-3) == pytest.approx(steady.TRUST_FACTOR * 40e-3)
 
 
 class BranchBench(FakeBench):
@@ -80,9 +132,9 @@ class BranchBench(FakeBench):
     def settle(self, state, current, name, battery="dc {vdd}"):
         self.calls.append((current, state))
         previous = [done for done, _ in self.calls[:-1]]
-        jump = previous and current / max(done for done in previous if done < current * 1.001) > 1.1
+        jump = previous and current / max(done for done in previous if done < current * 1.001) > 1.06
         loss = (lambda value: 400e3) if jump else falling
-        return FakeReading(current, loss), "settled at %.4g" % current
+        return FakeReading(current, loss), settled_state(current)
 
 
 def test_climb_halves_a_step_that_turns_the_loss_over():
@@ -91,3 +143,41 @@ def test_climb_halves_a_step_that_turns_the_loss_over():
     assert current == pytest.approx(180e-9, rel=0.05)
     steps = [later / earlier for (earlier, _), (later, _) in zip(bench.calls, bench.calls[1:])]
     assert any(step < 1.0 for step in steps)
+
+
+def settling_table(cycles, tau, ramp):
+    """A run whose slow nodes head for 0.5 V with time constant tau, and xo ramps."""
+    frequency = 32768.0
+    time = np.linspace(0, (cycles + 0.5) / frequency, int((cycles + 0.5) * 400))
+    table = {"time": time, "i(vmot)": 200e-9 * np.sin(2 * np.pi * frequency * time)}
+    for node in steady.STATE_NODES:
+        table[node] = 0.5 - 0.06 * np.exp(-time / tau)
+    table["v(xo)"] = 0.3 + ramp * time
+    table["v(im)"] = table["i(vmot)"] / steady.MOTIONAL_GAIN
+    table["v(vc)"] = -np.cos(2 * np.pi * frequency * time)
+    return table
+
+
+def test_remaining_reaches_the_asymptote_whatever_xo_does():
+    cycles = steady.SKIP_CYCLES + steady.FIT_CYCLES * steady.FIT_WINDOWS + 1
+    for ramp in (0.0, 15.0, -15.0):
+        table = settling_table(cycles, 1e-3, ramp)
+        reading = steady.Reading(table, cycles, steady.SKIP_CYCLES)
+        remaining = reading.remaining()
+        state = reading.state(remaining)
+        assert state.means["v(xtop.vs)"] == pytest.approx(0.5, abs=1e-5)
+        assert remaining["v(xo)"] == 0.0
+        assert remaining["seen"] < 0.06
+
+
+def test_restart_moves_at_most_the_shift_limit():
+    cycles = steady.SKIP_CYCLES + steady.FIT_CYCLES * steady.FIT_WINDOWS + 1
+    table = settling_table(cycles, 4e-3, 15.0)
+    reading = steady.Reading(table, cycles, steady.SKIP_CYCLES)
+    remaining = reading.remaining()
+    state = reading.state(remaining)
+    edges = reading.last(1)
+    last = reading.mean("v(xtop.vs)", reading.last(steady.FIT_CYCLES))
+    move = state.means["v(xtop.vs)"] - last
+    assert abs(move) == pytest.approx(steady.shift_limit(remaining["seen"]))
+    assert state.means["v(xo)"] == pytest.approx(reading.mean("v(xo)", edges))
