@@ -5,10 +5,11 @@ import sys
 
 from pacexo import measure, spice, steady
 
-# From a settled state the change of period grows over the first cycles after the ripple
-# starts, and the two steps agreed within 0.037 to 0.038 ppm for every window of 4 to 16
-# cycles after 2 to 6 skipped ones (ripple at tt_3v3_27c on 384de4d)
-SKIP_CYCLES = 2
+# The ripple's onset pulls vreg down by 18 mV, and the regulator takes it back within 8
+# cycles.  After 6 cycles vgdc is within 0.01 mV and vreg within 1.3 mV of their rippled
+# levels, and the two steps agreed within 0.037 to 0.038 ppm over every window of 4 to 16
+# cycles after 2 to 6 skipped ones (ripple at tt_3v3_27c on 384de4d).
+SKIP_CYCLES = 6
 WINDOW_CYCLES = 4
 STEPS_S = (20e-9, 10e-9)
 AGREEMENT_PPM = 0.1

@@ -29,9 +29,10 @@ SEARCH_DRIFT_V = 1.5e-3
 # A fit whose slow mode nears the ratio limit can ask for a step of 40 mV or more, and a
 # restart that far out threw the loop off at tt_3v3_27c.  So a restart moves by at most
 # MAX_SHIFT_V, or by TRUST_FACTOR times the change that its run has itself shown, whichever
-# is larger: from rest the first run sees 40 mV of its 60 mV still to come.
+# is larger.  From rest the first run saw 37 mV and asked for 79 mV, which the next run
+# confirmed (steady at tt_3v3_27c on f9538da).
 MAX_SHIFT_V = 15e-3
-TRUST_FACTOR = 1.5
+TRUST_FACTOR = 2.5
 SETTLE_RUNS = 8
 MAX_TRIALS = 12
 TOLERANCE = 0.05
