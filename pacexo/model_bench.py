@@ -237,8 +237,8 @@ def main(argv):
               % (settled.first_gate * 1e6, AMP_OK_FRACTION * swing * 1e3, settled.envelope,
                  startup, WAKE_S * 1e3), flush=True)
 
-        # Search the transistors from the model's estimate
-        current, state, trials, _ = steady.search(bench, state, motional)
+        # Search the transistors from the corner's balance
+        current, state, trials, _ = steady.search(bench, state, steady.balance_guess())
         reading = steady.final(bench, state, current)
         transistor = measure.peak_to_peak(reading.time, reading.table["v(xi)"], reading.edges)
         print("transistors: balance at %.1f nA after %d trials, gate swing %.1f mV"
