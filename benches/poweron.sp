@@ -20,20 +20,22 @@ cclk clk 0 {cload_clk}
 set num_threads=1
 save v(xtop.vreg) i(v.xtop.vcore) @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids]
 
-* Fast ramp
-tran 0.5u 8.01m 0 0.25u
+* Fast ramp; at ss_1v8_0c the core bias is within 0.2 % of its 8 ms value from 7 ms on
+* (this deck to 8 ms and 18 ms on 6246f7d)
+tran 0.5u 7m 0 0.25u
 meas tran fast_peak max v(xtop.vreg)
-meas tran fast_core find i(v.xtop.vcore) at=8.01m
-meas tran fast_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=8.01m
+meas tran fast_core find i(v.xtop.vcore) at=7m
+meas tran fast_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=7m
 
-* Slow ramp
+* Slow ramp; at ss_1v8_0c the rail and the core bias are within 0.5 % of their 18 ms values
+* from 12 ms on
 let ramp = @vbat_source[pwl]
 let ramp[2] = 10m
 alter @vbat_source[pwl] = ramp
-tran 0.5u 18m 0 0.5u
+tran 0.5u 14m 0 0.5u
 meas tran slow_peak max v(xtop.vreg)
-meas tran slow_core find i(v.xtop.vcore) at=18m
-meas tran slow_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=18m
+meas tran slow_core find i(v.xtop.vcore) at=14m
+meas tran slow_reference find @n.xtop.xregulator.xref.xm1.nsg13_hv_nmos[ids] at=14m
 
 * The worse of the two
 let vreg_peak_v = tran1.fast_peak
