@@ -181,3 +181,41 @@ def test_restart_moves_at_most_the_shift_limit():
     move = state.means["v(xtop.vs)"] - last
     assert abs(move) == pytest.approx(steady.shift_limit(remaining["seen"]))
     assert state.means["v(xo)"] == pytest.approx(reading.mean("v(xo)", edges))
+
+
+class DriftReading:
+    def __init__(self, vs_drift, envelope):
+        self.values = (0.0, vs_drift, 0.0, envelope)
+
+    def drift(self):
+        return self.values
+
+    def remaining(self):
+        return {}
+
+    def state(self, remaining):
+        return "restart"
+
+
+class FinalBench:
+    def __init__(self, readings):
+        self.readings = list(readings)
+        self.runs = 0
+
+    def run(self, state, current, cycles, name, step=None, skip=None):
+        self.runs += 1
+        return self.readings.pop(0)
+
+
+def test_final_reruns_until_vs_holds_still():
+    bench = FinalBench([DriftReading(2e-3, 0.01), DriftReading(0.2e-3, -0.02)])
+    reading = steady.final(bench, "settled", 200e-9)
+    assert bench.runs == 2
+    assert reading.drift()[1] == pytest.approx(0.2e-3)
+
+
+def test_final_fails_on_a_moving_envelope_either_way():
+    for envelope in (0.15, -0.15):
+        bench = FinalBench([DriftReading(0.1e-3, envelope)])
+        with pytest.raises(steady.spice.SimulationError):
+            steady.final(bench, "settled", 200e-9)
