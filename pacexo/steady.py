@@ -30,9 +30,11 @@ SEARCH_DRIFT_V = 1.5e-3
 # restart that far out threw the loop off at tt_3v3_27c.  So a restart moves by at most
 # MAX_SHIFT_V, or by TRUST_FACTOR times the change that its run has itself shown, whichever
 # is larger.  From rest the first run saw 37 mV and asked for 79 mV, which the next run
-# confirmed (steady at tt_3v3_27c on f9538da).
+# confirmed (steady at tt_3v3_27c on f9538da).  A fit held at the ratio limit is trusted
+# for no more than the change seen: at ff_3v6_70c it asked for 784 mV after 101 mV.
 MAX_SHIFT_V = 15e-3
 TRUST_FACTOR = 2.5
+FIT_MAX_RATIO = 0.98
 SETTLE_RUNS = 8
 MAX_TRIALS = 12
 TOLERANCE = 0.05
@@ -388,9 +390,10 @@ class Bench:
         raise spice.SimulationError("%s: the bias did not settle in %d runs" % (name, SETTLE_RUNS))
 
 
-def shift_limit(seen):
+def shift_limit(seen, ratio):
     """Largest move of a restart after a run whose fitted windows changed by seen."""
-    return max(MAX_SHIFT_V, TRUST_FACTOR * seen)
+    trust = 1.0 if ratio >= FIT_MAX_RATIO else TRUST_FACTOR
+    return max(MAX_SHIFT_V, trust * seen)
 
 
 class Reading:
@@ -438,7 +441,7 @@ class Reading:
         windows = np.column_stack([
             measure.window_means(self.time, self.table[node], edges, FIT_CYCLES)
             for node in fitted])[-FIT_WINDOWS:]
-        change, ratio = measure.geometric_remainder(windows)
+        change, ratio = measure.geometric_remainder(windows, FIT_MAX_RATIO)
         self.base = dict(zip(fitted, windows[-1]))
         result = dict(zip(fitted, change))
         result.update({node: 0.0 for node in FREE_NODES})
@@ -459,7 +462,7 @@ class Reading:
         means, deviations = {}, {}
         # Scale the step so that no node moves by more than its limit
         largest = max(abs(remaining[node]) for node in STATE_NODES)
-        limit = shift_limit(remaining.get("seen", 0.0))
+        limit = shift_limit(remaining.get("seen", 0.0), remaining.get("ratio", 0.0))
         scale = min(1.0, limit / largest) if largest > 0 else 1.0
         for node in STATE_NODES:
             mean = self.mean(node, edges)

@@ -122,8 +122,11 @@ def test_step_ratio_is_bounded_and_symmetric():
 
 
 def test_shift_limit_follows_the_change_seen():
-    assert steady.shift_limit(0.0) == steady.MAX_SHIFT_V
-    assert steady.shift_limit(40e-3) == pytest.approx(steady.TRUST_FACTOR * 40e-3)
+    assert steady.shift_limit(0.0, 0.9) == steady.MAX_SHIFT_V
+    assert steady.shift_limit(40e-3, 0.9) == pytest.approx(steady.TRUST_FACTOR * 40e-3)
+    # a fit held at the ratio limit earns no more than the change seen
+    assert steady.shift_limit(40e-3, steady.FIT_MAX_RATIO) == pytest.approx(40e-3)
+    assert steady.shift_limit(5e-3, steady.FIT_MAX_RATIO) == steady.MAX_SHIFT_V
 
 
 class BranchBench(FakeBench):
@@ -179,7 +182,7 @@ def test_restart_moves_at_most_the_shift_limit():
     edges = reading.last(1)
     last = reading.mean("v(xtop.vs)", reading.last(steady.FIT_CYCLES))
     move = state.means["v(xtop.vs)"] - last
-    assert abs(move) == pytest.approx(steady.shift_limit(remaining["seen"]))
+    assert abs(move) == pytest.approx(steady.shift_limit(remaining["seen"], remaining["ratio"]))
     assert state.means["v(xo)"] == pytest.approx(reading.mean("v(xo)", edges))
 
 
