@@ -19,9 +19,9 @@ SKIP_CYCLES = 6              # first fast settling after a restart
 FIT_CYCLES = 5               # window of the settling fit
 FIT_WINDOWS = 7
 # The mean of xo climbs at a near constant rate in every run, 0.45 mV a cycle even in the
-# final window at ss_1v8_0c (steady on 384de4d), towards no level that a fit of one run can
-# find.  In the fit it pulled the common ratio to its limit, so that vs and vgdc missed their
-# targets by up to 20 mV, and it set the scale of every step.  It restarts where it is.
+# final window at ss_1v8_0c, towards no level that a fit of one run can find.  In the fit it
+# pulled the common ratio to its limit, so that vs missed its target by up to 20 mV at
+# tt_3v3_27c, and it set the scale of every step (steady on 384de4d).  It restarts where it is.
 FREE_NODES = ("v(xo)",)
 READ_CYCLES = 20             # negative resistance over the last cycles of a run
 SEARCH_SETTLED_V = 2e-3
@@ -401,6 +401,7 @@ class Reading:
 
     def __init__(self, table, cycles, skip, edge_table=None):
         self.edge_table = edge_table
+        self.base = {}
         time = table["time"]
         edges = measure.crossings(time, table["i(vmot)"], 0.0, True)
         # Drop the cycles that follow the restart
