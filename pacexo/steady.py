@@ -42,9 +42,13 @@ RAIL_MAX_V = 1.4             # the rail's peak limit of the wake-up rows
 CLIMB_FACTOR = 1.1
 FINE_FACTOR = 1.03
 # Fall of the settled negative resistance per unit of log current near the balance: 305 kOhm
-# from 206 to 227 nA in the tt_3v3_27c search on 384de4d.  It only sizes a step before two
-# trials on one side give their own slope.
+# from 206 to 227 nA in the tt_3v3_27c search on 384de4d.  It sizes a step until two trials
+# on one side give their own slope, which is held within a factor of two of it: trials 3 %
+# apart read a slope of 55 kOhm in mismatch samples, because a trial's bias still drifts.
 LOSS_SLOPE_OHM = 300e3
+# Move of the settled bias per unit of log current at the same balance, by which the second
+# trial's start is moved from the first trial's settled state
+BIAS_SLOPE_V = {"v(xtop.vs)": -0.40, "v(xtop.vgdc)": -0.18, "v(xi)": -0.20, "v(xtop.vsrep)": -0.20}
 
 # Final window
 FINAL_STEP_S = 100e-9        # the crystal test rings down at this step
@@ -493,11 +497,15 @@ def start_state(settled, current):
     The settled bias moves by tens of mV per 10 % of current, so a trial between two settled
     ones starts from their blend, linear in log current, and one beyond them from the line
     through the two nearest, at most one span out.  With a single settled trial its own
-    state is taken.
+    state is taken, moved by BIAS_SLOPE_V.
     """
     ranked = sorted(settled, key=lambda item: abs(math.log(item[0] / current)))
     if len(ranked) == 1:
-        return ranked[0][1]
+        near, near_state = ranked[0]
+        means = dict(near_state.means)
+        for node, slope in BIAS_SLOPE_V.items():
+            means[node] += slope * math.log(current / near)
+        return State(means, near_state.deviations)
     (near, near_state), (far, far_state) = ranked[:2]
     if near == far:
         return near_state
@@ -564,7 +572,7 @@ def search(bench, state, start, battery="dc {vdd}", name="trial"):
         if previous is not None and previous[0] != current:
             measured = (previous[1] - excess) / math.log(current / previous[0])
             if measured > 0:
-                slope = measured
+                slope = min(max(measured, 0.5 * LOSS_SLOPE_OHM), 2 * LOSS_SLOPE_OHM)
         if below is None:
             last = (current, resistance)
         # more negative resistance than Rm: the amplitude grows, the balance lies above
@@ -689,11 +697,11 @@ def final(bench, state, current):
         offset, vs_drift, offset_drift, envelope = reading.drift()
         print("final %d: vs drift %.3f mV, offset drift %.3f mV, envelope %.3f %%/ms"
               % (attempt, vs_drift * 1e3, offset_drift * 1e3, envelope), flush=True)
-        # A moving envelope is a current off the balance, which no rerun at it can mend
-        if abs(envelope) >= FINAL_ENVELOPE_PCT_PER_MS:
-            raise spice.SimulationError("the final window's envelope moves %.3f %%/ms, at most "
-                                        "%g allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
         if max(abs(vs_drift), abs(offset_drift)) < FINAL_SETTLED_V:
+            # A moving envelope in a settled window is a current off the balance
+            if abs(envelope) >= FINAL_ENVELOPE_PCT_PER_MS:
+                raise spice.SimulationError("the final window's envelope moves %.3f %%/ms, at "
+                                            "most %g allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
             return reading
         remaining = reading.remaining()
         state = reading.state(remaining)

@@ -88,11 +88,40 @@ def test_first_trial_starts_from_the_given_state():
     assert bench.calls[0][0] == pytest.approx(150e-9)
 
 
-def test_second_trial_starts_from_the_first_settled_state():
+def test_second_trial_starts_from_the_first_settled_state_moved_by_the_bias_slope():
     bench = FakeBench()
     steady.search(bench, "rest", 150e-9)
-    first, second = bench.calls[0][0], bench.calls[1][1]
-    assert second.means == settled_state(first).means
+    (first, _), (current, start) = bench.calls[:2]
+    for node, value in settled_state(first).means.items():
+        move = steady.BIAS_SLOPE_V.get(node, 0.0) * math.log(current / first)
+        assert start.means[node] == pytest.approx(value + move)
+    assert any(start.means[node] != settled_state(first).means[node] for node in steady.BIAS_SLOPE_V)
+
+
+def balance_near_225(current):
+    return 80e3 - 300e3 * math.log(current / 225e-9)
+
+
+class SequenceBench(FakeBench):
+    """Reads the given losses in turn, then one that balances near 225 nA."""
+
+    def __init__(self, losses):
+        super().__init__()
+        self.losses = list(losses)
+
+    def settle(self, state, current, name, battery="dc {vdd}"):
+        self.calls.append((current, state))
+        loss = self.losses.pop(0) if self.losses else balance_near_225(current)
+        return FakeReading(current, lambda value: loss), settled_state(current)
+
+
+def test_measured_slope_is_held_near_the_typical_one():
+    # two trials 2.5 % apart that read nearly the same loss must not throw the next step far
+    bench = SequenceBench([87.5e3, 86.0e3])
+    steady.search(bench, "rest", 217e-9)
+    first, second, third = [current for current, _ in bench.calls[:3]]
+    assert second == pytest.approx(first * math.exp(7.5e3 / steady.LOSS_SLOPE_OHM))
+    assert third == pytest.approx(second * math.exp(6.0e3 / (0.5 * steady.LOSS_SLOPE_OHM)))
 
 
 def test_start_state_between_two_settled_trials_is_their_blend():
@@ -222,3 +251,16 @@ def test_final_fails_on_a_moving_envelope_either_way():
         bench = FinalBench([DriftReading(0.1e-3, envelope)])
         with pytest.raises(steady.spice.SimulationError):
             steady.final(bench, "settled", 200e-9)
+
+
+def test_final_judges_the_envelope_of_a_settled_window_only():
+    bench = FinalBench([DriftReading(1.2e-3, -0.17), DriftReading(0.3e-3, -0.02)])
+    reading = steady.final(bench, "settled", 200e-9)
+    assert bench.runs == 2
+    assert reading.drift()[3] == pytest.approx(-0.02)
+
+
+def test_final_fails_when_no_window_settles():
+    bench = FinalBench([DriftReading(1.2e-3, 0.0)] * steady.FINAL_RUNS)
+    with pytest.raises(steady.spice.SimulationError):
+        steady.final(bench, "settled", 200e-9)
