@@ -264,3 +264,32 @@ def test_final_fails_when_no_window_settles():
     bench = FinalBench([DriftReading(1.2e-3, 0.0)] * steady.FINAL_RUNS)
     with pytest.raises(steady.spice.SimulationError):
         steady.final(bench, "settled", 200e-9)
+
+
+def test_search_fails_without_a_balance():
+    # a loss that stays above Rm climbs until the trials run out
+    bench = FakeBench(lambda current: 200e3)
+    with pytest.raises(steady.spice.SimulationError, match="no balance"):
+        steady.search(bench, "rest", 200e-9)
+    assert len(bench.calls) == steady.MAX_TRIALS
+
+
+class DriftingRunBench(steady.Bench):
+    """A bench whose every run still drifts, without any simulator."""
+
+    def __init__(self):
+        self.calls = 0
+
+    def run(self, state, current, cycles, name, battery="dc {vdd}", step=None, skip=None):
+        self.calls += 1
+        table = settling_table(cycles, 20e-3, 0.0)
+        for node in steady.STATE_NODES:
+            table[node] = table[node] + 0.01 * self.calls
+        return steady.Reading(table, cycles, steady.SKIP_CYCLES)
+
+
+def test_settle_fails_when_the_bias_keeps_moving():
+    bench = DriftingRunBench()
+    with pytest.raises(steady.spice.SimulationError, match="did not settle"):
+        bench.settle(settled_state(200e-9), 200e-9, "trial0")
+    assert bench.calls == steady.SETTLE_RUNS
