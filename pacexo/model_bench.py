@@ -238,8 +238,7 @@ def main(argv):
                  startup, WAKE_S * 1e3), flush=True)
 
         # Search the transistors from the corner's balance
-        current, state, trials, _ = steady.search(bench, state, steady.balance_guess())
-        reading = steady.final(bench, state, current)
+        current, reading, trials = steady.balance(bench, state, steady.balance_guess())
         transistor = measure.peak_to_peak(reading.time, reading.table["v(xi)"], reading.edges)
         print("transistors: balance at %.1f nA after %d trials, gate swing %.1f mV"
               % (current * 1e9, trials, transistor * 1e3), flush=True)

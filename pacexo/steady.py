@@ -698,15 +698,39 @@ def final(bench, state, current):
         print("final %d: vs drift %.3f mV, offset drift %.3f mV, envelope %.3f %%/ms"
               % (attempt, vs_drift * 1e3, offset_drift * 1e3, envelope), flush=True)
         if max(abs(vs_drift), abs(offset_drift)) < FINAL_SETTLED_V:
-            # A moving envelope in a settled window is a current off the balance
-            if abs(envelope) >= FINAL_ENVELOPE_PCT_PER_MS:
-                raise spice.SimulationError("the final window's envelope moves %.3f %%/ms, at "
-                                            "most %g allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
             return reading
         remaining = reading.remaining()
         state = reading.state(remaining)
     raise spice.SimulationError("the final window did not settle in %d runs (vs drift %.2f mV, "
                                 "offset drift %.2f mV)" % (FINAL_RUNS, vs_drift * 1e3, offset_drift * 1e3))
+
+
+def balance(bench, state, start):
+    """Balance by the search, then its final window, whose envelope must hold still.
+
+    A final window whose envelope moves lies off the balance, because a trial's bias can
+    still drift when the search takes it.  The search then goes on once, from that window's
+    state and at the current to which the envelope points.
+    """
+    current, state, trials, _ = search(bench, state, start)
+    for attempt in range(2):
+        reading = final(bench, state, current)
+        envelope = reading.drift()[3]
+        if abs(envelope) < FINAL_ENVELOPE_PCT_PER_MS:
+            return current, reading, trials
+        if attempt:
+            break
+
+        # The envelope moves by (rneg - Rm) / (2 Lm) per second, 10 /s for each %/ms
+        excess = 2 * bench.lm * 10 * envelope
+        start = current * math.exp(excess / LOSS_SLOPE_OHM)
+        print("final window: envelope %.3f %%/ms, so rneg lies %.1f kOhm from Rm; the search "
+              "goes on at %.1f nA" % (envelope, excess / 1e3, start * 1e9), flush=True)
+        current, state, more, _ = search(bench, reading.state(reading.remaining()), start,
+                                         name="retrial")
+        trials += more
+    raise spice.SimulationError("the final window's envelope moves %.3f %%/ms, at most %g "
+                                "allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
 
 
 def pwl(time, value):
@@ -798,10 +822,9 @@ def main(argv):
     bench = Bench(levels, os.environ.get("SIGNOFF_DIR", "build/steady"))
     try:
         state = bench.operating_point()
-        current, state, trials, _ = search(bench, state, balance_guess())
+        current, reading, trials = balance(bench, state, balance_guess())
         print("balance at %.1f nA after %d trials and %d runs" % (current * 1e9, trials, bench.counted),
               flush=True)
-        reading = final(bench, state, current)
         result = figures(bench, reading, trials)
         vgdc = reading.mean("v(xtop.vgdc)")
         predicted, _ = ac_frequency(bench, corner_value("vdd"), vgdc, "impedance")

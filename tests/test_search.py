@@ -246,18 +246,44 @@ def test_final_reruns_until_vs_holds_still():
     assert reading.drift()[1] == pytest.approx(0.2e-3)
 
 
-def test_final_fails_on_a_moving_envelope_either_way():
+class BalanceBench(FakeBench):
+    """Search trials on the falling loss, and final windows with the given envelopes."""
+
+    lm = 3930.0
+
+    def __init__(self, envelopes):
+        super().__init__()
+        self.envelopes = list(envelopes)
+        self.finals = []
+
+    def run(self, state, current, cycles, name, step=None, skip=None):
+        self.finals.append(current)
+        return DriftReading(0.1e-3, self.envelopes.pop(0))
+
+
+def test_balance_takes_a_final_window_whose_envelope_holds():
+    bench = BalanceBench([0.02])
+    current, reading, trials = steady.balance(bench, "rest", 180e-9)
+    assert bench.finals == [current]
+    assert reading.drift()[3] == pytest.approx(0.02)
+
+
+def test_balance_searches_on_where_the_envelope_points():
+    # a falling envelope is too little negative resistance: the balance lies lower
+    bench = BalanceBench([-0.12, 0.01])
+    current, reading, trials = steady.balance(bench, "rest", 180e-9)
+    assert len(bench.finals) == 2
+    expected = bench.finals[0] * math.exp(2 * 3930.0 * 10 * -0.12 / steady.LOSS_SLOPE_OHM)
+    # the search goes on from the final window's own state
+    assert [call for call, state in bench.calls if state == "restart"] == [pytest.approx(expected)]
+    assert trials == len(bench.calls)
+
+
+def test_balance_fails_when_the_envelope_moves_twice_either_way():
     for envelope in (0.15, -0.15):
-        bench = FinalBench([DriftReading(0.1e-3, envelope)])
-        with pytest.raises(steady.spice.SimulationError):
-            steady.final(bench, "settled", 200e-9)
-
-
-def test_final_judges_the_envelope_of_a_settled_window_only():
-    bench = FinalBench([DriftReading(1.2e-3, -0.17), DriftReading(0.3e-3, -0.02)])
-    reading = steady.final(bench, "settled", 200e-9)
-    assert bench.runs == 2
-    assert reading.drift()[3] == pytest.approx(-0.02)
+        bench = BalanceBench([envelope, envelope])
+        with pytest.raises(steady.spice.SimulationError, match="envelope"):
+            steady.balance(bench, "rest", 180e-9)
 
 
 def test_final_fails_when_no_window_settles():
