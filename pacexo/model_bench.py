@@ -237,9 +237,8 @@ def main(argv):
               % (settled.first_gate * 1e6, AMP_OK_FRACTION * swing * 1e3, settled.envelope,
                  startup, WAKE_S * 1e3), flush=True)
 
-        # Search the transistors from the model's estimate
-        current, state, trials, _ = steady.search(bench, state, motional)
-        reading = steady.final(bench, state, current)
+        # Search the transistors from the corner's balance
+        current, reading, trials = steady.balance(bench, state, steady.balance_guess())
         transistor = measure.peak_to_peak(reading.time, reading.table["v(xi)"], reading.edges)
         print("transistors: balance at %.1f nA after %d trials, gate swing %.1f mV"
               % (current * 1e9, trials, transistor * 1e3), flush=True)

@@ -5,7 +5,12 @@ import sys
 
 from pacexo import measure, spice, steady
 
-WINDOW_CYCLES = 16
+# The ripple's onset pulls vreg down by 18 mV, and the regulator takes it back within 8
+# cycles.  After 6 cycles vgdc is within 0.01 mV and vreg within 1.3 mV of their rippled
+# levels, and the two steps agreed within 0.037 to 0.038 ppm over every window of 4 to 16
+# cycles after 2 to 6 skipped ones (ripple at tt_3v3_27c on 384de4d).
+SKIP_CYCLES = 6
+WINDOW_CYCLES = 4
 STEPS_S = (20e-9, 10e-9)
 AGREEMENT_PPM = 0.1
 
@@ -19,8 +24,8 @@ def battery(ripple):
 
 def period(bench, state, current, ripple, step, name):
     """Least-squares period of the motional current's zero crossings after the restart."""
-    reading = bench.run(state, current, steady.SKIP_CYCLES + WINDOW_CYCLES + 1, name,
-                        battery=battery(ripple), step=step)
+    reading = bench.run(state, current, SKIP_CYCLES + WINDOW_CYCLES + 1, name,
+                        battery=battery(ripple), step=step, skip=SKIP_CYCLES)
     return measure.period(reading.edges, WINDOW_CYCLES), reading
 
 
