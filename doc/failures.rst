@@ -159,6 +159,52 @@ Counter flip-flop in the stress bench
    the flip-flop it runs through (hv 1.74 V, lv 1.09 V). The stress bench runs
    without it for now.
 
+xo never settles inside a search run
+   The mean of xo climbs about 20 mV per settle run and 0.45 mV per cycle
+   even in the final window at ss. Inside the fit of the slow nodes it pulled
+   the fitted ratio to its limit and set the scale of every restart, so vs got
+   2 mV of a 27 mV move and missed its target by up to 20 mV. xo now restarts
+   where its run ended and is left out of the fit. It moves rneg by about
+   0.05 kOhm per mV.
+
+Restart moves capped at 15 mV
+   From rest, the first run predicted a move of 62 to 79 mV and the next run
+   confirmed it, but the cap spread it over three to five runs. A restart now
+   trusts up to 2.5 times the change that its run has shown, and a fit held at
+   its ratio limit only the change seen: at ff one asked for 784 mV after
+   seeing 101 mV.
+
+Loss slope from close trials
+   Two trials 2.5 % apart read nearly equal losses while the second one's bias
+   still drifted, so the measured slope came out near 55 kOhm and the next step
+   overshot by 10 %, which cost mismatch samples 2, 4 and 6 eight or nine runs.
+   The second trial now starts from the first one's bias moved by a typical
+   slope, and a measured slope is held within a factor of two of it.
+
+Ripple pair read inside the regulator's recovery
+   The ripple's onset pulls vreg down by 18 mV and the regulator takes it back
+   within 8 cycles, so a window two cycles after the restart read the
+   recovery. The pair now skips 6 cycles and fits 4. The two step sizes agreed
+   within 0.037 to 0.038 ppm over every window of 4 to 16 cycles at tt.
+
+Wake-up windows could not read a miss
+   The wake-up deck judged its settling against the value 4.8 ms after the
+   release, so no reading could exceed the 5 ms limit (CI read 4.52 ms for
+   wakeup_bias at ss). Each window now runs 5.5 ms, and wakeup_bias at ss reads
+   5.01 ms.
+
+Fold deck stopped at the replica edge
+   The fold deck stopped with 'timestep too small' at steps of 0.25 us and
+   more, because node rep of the output stage jumps from 0.08 to 0.49 V in one
+   step with no capacitance of its own. 10 fF of estimated wire load on rep or
+   on a lets it finish at 0.25 us, as do an ideal vreg and no output stage.
+   The deck runs at 0.1 us until the output stage carries those loads.
+
+Tighter reltol lost the fold deck's operating point
+   reltol 1e-4 sent the macro's operating point at ff to the transient
+   fallback (vreg 0.12 V). The fold deck keeps the default reltol and refuses a
+   figure unless it starts with the rail up.
+
 Regulator and power-down control
 --------------------------------
 
@@ -319,6 +365,30 @@ Bias resistor too high
    gate leakage set xi 0.4 V away from xo and the loop lost its bias. The bias
    resistor is one thick-oxide PMOS with its gate at vss, about 0.3 GOhm near
    balance, whose threshold tracks the core NMOS over corners.
+
+Loop folded by a well on xi
+   The core's bias pseudo-resistor, one thick-oxide PMOS with its well on xi,
+   conducted more from xo to xi than back, so mean(xo) settled 50 to 115 mV
+   below mean(xi) as the swing grew. At ff xo's trough then put M1 into triode
+   at its current peak, vgdc turned up with amplitude and the loop folded into
+   a state with 200 nA in the core (steady at ff, 379 mV, 9.4 % duty). The
+   resistor is now two PMOS in series with both wells and the shared node on
+   the middle node. A 430 nA motional drive switched on from rest then settles
+   at 4.4 to 10.3 nA in the core (fold at the three corners).
+
+Smaller loop gain broke the duty
+   K 1.25 with four 108 um degeneration segments kept the start-up bias and
+   brought the swing at ff down towards the plan's 230 mV, but it lowered the
+   swing at every corner: 162 mV at tt and 135 mV at ss, where the output
+   stage's threshold sat well off the gate's mean and the duty fell to 37.8 %
+   and 20.3 %. A shorter M7R recentred tt (52.3 % at L 3 um) but left a spread
+   of about 25 points over the corners. The loop is back at K 2 with 155 um
+   segments.
+
+Large start-up bias folded the driven loop
+   With a start-up bias of 134 nA at ff (K 1.1, 55 um segments) a 430 nA drive
+   from rest clipped xo against vss and vs and the loop climbed to about
+   400 nA. The start-up bias stays near 78 nA at ff.
 
 Low-pass buffer
 ---------------
