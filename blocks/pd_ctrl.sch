@@ -356,11 +356,34 @@ C {lab_pin.sym} 1620 2100 0 1 {name=l213 lab=vclamp}
 T {vcp two VSG below vbat, so the PMOS mirrors keep about 0.5 V at any battery} 1660 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=MCS l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2070 0 1 {name=l214 lab=vcp}
-C {lab_pin.sym} 1980 2100 0 0 {name=l215 lab=vbn}
+C {lab_pin.sym} 1980 2100 0 0 {name=l215 lab=dcs}
 C {lab_pin.sym} 2020 2130 0 1 {name=l216 lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l217 lab=vss}
-T {0.6 nA quarter of the reference cell, defines vclamp and vcp while running} 2060 2040 0 0 0.2 0.2 {}
+T {vcp sink, a copy of the PMOS side: when vcp stands high the PMOS gates are pulled hard, so this sink pulls vcp down and the cascodes conduct} 2060 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 2100 0 0 {name=CVP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 2070 0 0 {name=l218 lab=vbat}
 C {lab_pin.sym} 2400 2130 0 0 {name=l219 lab=vcp}
 T {vcp follows vbat on a ramp and on ripple, as the PMOS sources do} 2460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2100 0 0 {name=MW l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2070 0 1 {name=l220 lab=mb}
+C {lab_pin.sym} 2780 2100 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 2820 2130 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 2820 2100 0 1 {name=l223 lab=vss}
+T {leakage only: holds mb, and bias_ok through MBC, low while the reference is dead; femtoamps at 1.8 V, 0 C} 2860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MQP l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l224 lab=vbat}
+C {lab_pin.sym} -20 2400 0 0 {name=l225 lab=vbp}
+C {lab_pin.sym} 20 2430 0 1 {name=l226 lab=q1}
+C {lab_pin.sym} 20 2400 0 1 {name=l227 lab=vbat}
+T {one fifth of the reference current for the vcp sink} 60 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MQC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l228 lab=q1}
+C {lab_pin.sym} 380 2400 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 420 2430 0 1 {name=l230 lab=dcs}
+C {lab_pin.sym} 420 2400 0 1 {name=l231 lab=q1}
+T {gate on vss, not vcp, so a high vcp cannot switch off its own sink; keeps MQP under 3.3 V} 460 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MQD l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l232 lab=dcs}
+C {lab_pin.sym} 780 2400 0 0 {name=l233 lab=dcs}
+C {lab_pin.sym} 820 2430 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 820 2400 0 1 {name=l235 lab=vss}

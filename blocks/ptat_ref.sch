@@ -152,184 +152,18 @@ C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=R10 w=0.5e-6 l=730e-6 model=rhigh body=v
 C {lab_pin.sym} 0 870 0 0 {name=l78 lab=r9}
 C {lab_pin.sym} 0 930 0 0 {name=l79 lab=vss}
 T {same as above} 60 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l80 lab=vclamp}
-C {lab_pin.sym} 380 900 0 0 {name=l81 lab=pdb_n}
-C {lab_pin.sym} 420 930 0 1 {name=l82 lab=su}
-C {lab_pin.sym} 420 900 0 1 {name=l83 lab=vclamp}
-T {precharges su to vclamp in power-down: a full kick at 1.8 V} 460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CSU model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l84 lab=vbat}
-C {lab_pin.sym} 800 930 0 0 {name=l85 lab=su}
-T {lifts su on a battery ramp; to vbat, so discharging su draws on no ladder tap} 860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MSK l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l86 lab=su}
-C {lab_pin.sym} 1180 900 0 0 {name=l87 lab=vbn}
-C {lab_pin.sym} 1220 930 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 1220 900 0 1 {name=l89 lab=vss}
-T {core copy, turns start-up off} 1260 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MSA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l90 lab=vclamp}
-C {lab_pin.sym} 1580 900 0 0 {name=l91 lab=vclamp}
-C {lab_pin.sym} 1620 930 0 1 {name=l92 lab=su}
-C {lab_pin.sym} 1620 900 0 1 {name=l93 lab=vclamp}
-T {off-state leakage arms the start-up in DC, far below the MSK copy} 1660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MSC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l94 lab=vbp}
-C {lab_pin.sym} 1980 900 0 0 {name=l95 lab=vcn}
-C {lab_pin.sym} 2020 930 0 1 {name=l96 lab=s1}
-C {lab_pin.sym} 2020 900 0 1 {name=l97 lab=vss}
-T {cascode for 3.6 V} 2060 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MSE l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l98 lab=s1}
-C {lab_pin.sym} 2380 900 0 0 {name=l99 lab=pdb_n}
-C {lab_pin.sym} 2420 930 0 1 {name=l100 lab=s2}
-C {lab_pin.sym} 2420 900 0 1 {name=l101 lab=vss}
-T {no start-up in power-down; weak, so s1 and s2 share charge slowly at release} 2460 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MSU l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l102 lab=s2}
-C {lab_pin.sym} 2780 900 0 0 {name=l103 lab=su}
-C {lab_pin.sym} 2820 930 0 1 {name=l104 lab=m1}
-C {lab_pin.sym} 2820 900 0 1 {name=l105 lab=vss}
-T {start-up pull on vbp, 200 um with the series devices below} 2860 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MSL1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l106 lab=m1}
-C {lab_pin.sym} -20 1200 0 0 {name=l107 lab=vcn}
-C {lab_pin.sym} 20 1230 0 1 {name=l108 lab=m2}
-C {lab_pin.sym} 20 1200 0 1 {name=l109 lab=vss}
-T {on while running, so the stack nodes have a path; limits the kick to about ten times the reference current at 3.6 V} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MSL2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l110 lab=m2}
-C {lab_pin.sym} 380 1200 0 0 {name=l111 lab=vcn}
-C {lab_pin.sym} 420 1230 0 1 {name=l112 lab=m3}
-C {lab_pin.sym} 420 1200 0 1 {name=l113 lab=vss}
-T {same as above} 460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MSL3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l114 lab=m3}
-C {lab_pin.sym} 780 1200 0 0 {name=l115 lab=vcn}
-C {lab_pin.sym} 820 1230 0 1 {name=l116 lab=m4}
-C {lab_pin.sym} 820 1200 0 1 {name=l117 lab=vss}
-T {same as above} 860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MSL4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l118 lab=m4}
-C {lab_pin.sym} 1180 1200 0 0 {name=l119 lab=vcn}
-C {lab_pin.sym} 1220 1230 0 1 {name=l120 lab=m5}
-C {lab_pin.sym} 1220 1200 0 1 {name=l121 lab=vss}
-T {same as above} 1260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MSL5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l122 lab=m5}
-C {lab_pin.sym} 1580 1200 0 0 {name=l123 lab=vcn}
-C {lab_pin.sym} 1620 1230 0 1 {name=l124 lab=m6}
-C {lab_pin.sym} 1620 1200 0 1 {name=l125 lab=vss}
-T {same as above} 1660 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MSL6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l126 lab=m6}
-C {lab_pin.sym} 1980 1200 0 0 {name=l127 lab=vcn}
-C {lab_pin.sym} 2020 1230 0 1 {name=l128 lab=m7}
-C {lab_pin.sym} 2020 1200 0 1 {name=l129 lab=vss}
-T {same as above} 2060 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MSL7 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l130 lab=m7}
-C {lab_pin.sym} 2380 1200 0 0 {name=l131 lab=vcn}
-C {lab_pin.sym} 2420 1230 0 1 {name=l132 lab=m8}
-C {lab_pin.sym} 2420 1200 0 1 {name=l133 lab=vss}
-T {same as above} 2460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MSL8 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l134 lab=m8}
-C {lab_pin.sym} 2780 1200 0 0 {name=l135 lab=vcn}
-C {lab_pin.sym} 2820 1230 0 1 {name=l136 lab=m9}
-C {lab_pin.sym} 2820 1200 0 1 {name=l137 lab=vss}
-T {same as above} 2860 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MSL9 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l138 lab=m9}
-C {lab_pin.sym} -20 1500 0 0 {name=l139 lab=vcn}
-C {lab_pin.sym} 20 1530 0 1 {name=l140 lab=m10}
-C {lab_pin.sym} 20 1500 0 1 {name=l141 lab=vss}
-T {same as above} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MSL10 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l142 lab=m10}
-C {lab_pin.sym} 380 1500 0 0 {name=l143 lab=vcn}
-C {lab_pin.sym} 420 1530 0 1 {name=l144 lab=m11}
-C {lab_pin.sym} 420 1500 0 1 {name=l145 lab=vss}
-T {same as above} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=MSL11 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l146 lab=m11}
-C {lab_pin.sym} 780 1500 0 0 {name=l147 lab=vcn}
-C {lab_pin.sym} 820 1530 0 1 {name=l148 lab=m12}
-C {lab_pin.sym} 820 1500 0 1 {name=l149 lab=vss}
-T {same as above} 860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=MSL12 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l150 lab=m12}
-C {lab_pin.sym} 1180 1500 0 0 {name=l151 lab=vcn}
-C {lab_pin.sym} 1220 1530 0 1 {name=l152 lab=m13}
-C {lab_pin.sym} 1220 1500 0 1 {name=l153 lab=vss}
-T {same as above} 1260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MSL13 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l154 lab=m13}
-C {lab_pin.sym} 1580 1500 0 0 {name=l155 lab=vcn}
-C {lab_pin.sym} 1620 1530 0 1 {name=l156 lab=m14}
-C {lab_pin.sym} 1620 1500 0 1 {name=l157 lab=vss}
-T {same as above} 1660 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=MSL14 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l158 lab=m14}
-C {lab_pin.sym} 1980 1500 0 0 {name=l159 lab=vcn}
-C {lab_pin.sym} 2020 1530 0 1 {name=l160 lab=m15}
-C {lab_pin.sym} 2020 1500 0 1 {name=l161 lab=vss}
-T {same as above} 2060 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1500 0 0 {name=MSL15 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l162 lab=m15}
-C {lab_pin.sym} 2380 1500 0 0 {name=l163 lab=vcn}
-C {lab_pin.sym} 2420 1530 0 1 {name=l164 lab=m16}
-C {lab_pin.sym} 2420 1500 0 1 {name=l165 lab=vss}
-T {same as above} 2460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1500 0 0 {name=MSL16 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1470 0 1 {name=l166 lab=m16}
-C {lab_pin.sym} 2780 1500 0 0 {name=l167 lab=vcn}
-C {lab_pin.sym} 2820 1530 0 1 {name=l168 lab=m17}
-C {lab_pin.sym} 2820 1500 0 1 {name=l169 lab=vss}
-T {same as above} 2860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MSL17 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l170 lab=m17}
-C {lab_pin.sym} -20 1800 0 0 {name=l171 lab=vcn}
-C {lab_pin.sym} 20 1830 0 1 {name=l172 lab=m18}
-C {lab_pin.sym} 20 1800 0 1 {name=l173 lab=vss}
-T {same as above} 60 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MSL18 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l174 lab=m18}
-C {lab_pin.sym} 380 1800 0 0 {name=l175 lab=vcn}
-C {lab_pin.sym} 420 1830 0 1 {name=l176 lab=m19}
-C {lab_pin.sym} 420 1800 0 1 {name=l177 lab=vss}
-T {same as above} 460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MSL19 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 1 {name=l178 lab=m19}
-C {lab_pin.sym} 780 1800 0 0 {name=l179 lab=vcn}
-C {lab_pin.sym} 820 1830 0 1 {name=l180 lab=vss}
-C {lab_pin.sym} 820 1800 0 1 {name=l181 lab=vss}
-T {same as above} 860 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l182 lab=vbn}
 C {lab_pin.sym} 1180 1800 0 0 {name=l183 lab=pd_n}
 C {lab_pin.sym} 1220 1830 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l185 lab=vss}
 T {stops the core} 1260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MOK l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MOK l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l186 lab=vbat}
 C {lab_pin.sym} 1580 1800 0 0 {name=l187 lab=vbp}
 C {lab_pin.sym} 1620 1830 0 1 {name=l188 lab=bias_ok}
 C {lab_pin.sym} 1620 1800 0 1 {name=l189 lab=vbat}
-T {0.5 nA, lifts bias_ok} 1660 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MOKC l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l190 lab=bias_ok}
-C {lab_pin.sym} 1980 1800 0 0 {name=l191 lab=vcn}
-C {lab_pin.sym} 2020 1830 0 1 {name=l192 lab=ok1}
-C {lab_pin.sym} 2020 1800 0 1 {name=l193 lab=vss}
-T {cascode for 3.6 V} 2060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=MOKH l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l194 lab=ok1}
-C {lab_pin.sym} 2380 1800 0 0 {name=l195 lab=su}
-C {lab_pin.sym} 2420 1830 0 1 {name=l196 lab=vlow}
-C {lab_pin.sym} 2420 1800 0 1 {name=l197 lab=vss}
-T {bias_ok waits until the start-up has ended} 2460 1740 0 0 0.2 0.2 {}
+T {wide and short: lifts bias_ok as soon as the reference conducts, also under the solver's gmin} 1660 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1800 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1770 0 1 {name=l198 lab=vbat}
 C {lab_pin.sym} 2780 1800 0 0 {name=l199 lab=vbp}
@@ -426,33 +260,66 @@ C {lab_pin.sym} 2380 2400 0 0 {name=l259 lab=vcp}
 C {lab_pin.sym} 2420 2430 0 1 {name=l260 lab=ib_bufboost}
 C {lab_pin.sym} 2420 2400 0 1 {name=l261 lab=q2}
 T {cascode} 2460 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2400 0 0 {name=MSV l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 2370 0 1 {name=l262 lab=vcp}
-C {lab_pin.sym} 2780 2400 0 0 {name=l263 lab=su}
-C {lab_pin.sym} 2820 2430 0 1 {name=l264 lab=sv1}
-C {lab_pin.sym} 2820 2400 0 1 {name=l265 lab=vss}
-T {start-up pull on vcp, so the cascodes conduct before vcp has its bias; 40 um with the series devices} 2860 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MSVL1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 1 {name=l266 lab=sv1}
-C {lab_pin.sym} -20 2700 0 0 {name=l267 lab=vcn}
-C {lab_pin.sym} 20 2730 0 1 {name=l268 lab=sv2}
-C {lab_pin.sym} 20 2700 0 1 {name=l269 lab=vss}
-T {on while running, so the stack nodes have a path} 60 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=MSVL2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 1 {name=l270 lab=sv2}
-C {lab_pin.sym} 380 2700 0 0 {name=l271 lab=vcn}
-C {lab_pin.sym} 420 2730 0 1 {name=l272 lab=sv3}
-C {lab_pin.sym} 420 2700 0 1 {name=l273 lab=vss}
-T {same as above} 460 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MSVL3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2670 0 1 {name=l274 lab=sv3}
-C {lab_pin.sym} 780 2700 0 0 {name=l275 lab=vcn}
-C {lab_pin.sym} 820 2730 0 1 {name=l276 lab=s3}
-C {lab_pin.sym} 820 2700 0 1 {name=l277 lab=vss}
-T {same as above} 860 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MSW l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2670 0 1 {name=l278 lab=s3}
-C {lab_pin.sym} 1180 2700 0 0 {name=l279 lab=pdb_n}
-C {lab_pin.sym} 1220 2730 0 1 {name=l280 lab=vss}
-C {lab_pin.sym} 1220 2700 0 1 {name=l281 lab=vss}
-T {no start-up in power-down; weak, so the stack above discharges slowly at release} 1260 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MSG1 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l262 lab=vcn}
+C {lab_pin.sym} 380 900 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 420 930 0 1 {name=l264 lab=g1}
+C {lab_pin.sym} 420 900 0 1 {name=l265 lab=vcn}
+T {start-up current limit, 100 um in all; gates on vss, so every node sits at vcn while running} 460 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MSG2 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l266 lab=g1}
+C {lab_pin.sym} 780 900 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 820 930 0 1 {name=l268 lab=g2}
+C {lab_pin.sym} 820 900 0 1 {name=l269 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MSG3 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l270 lab=g2}
+C {lab_pin.sym} 1180 900 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 1220 930 0 1 {name=l272 lab=g3}
+C {lab_pin.sym} 1220 900 0 1 {name=l273 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MSG4 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l274 lab=g3}
+C {lab_pin.sym} 1580 900 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 1620 930 0 1 {name=l276 lab=g4}
+C {lab_pin.sym} 1620 900 0 1 {name=l277 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MSG5 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l278 lab=g4}
+C {lab_pin.sym} 1980 900 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 2020 930 0 1 {name=l280 lab=g5}
+C {lab_pin.sym} 2020 900 0 1 {name=l281 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 900 0 0 {name=MSG6 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l282 lab=g5}
+C {lab_pin.sym} 2380 900 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 2420 930 0 1 {name=l284 lab=g6}
+C {lab_pin.sym} 2420 900 0 1 {name=l285 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 900 0 0 {name=MSG7 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 1 {name=l286 lab=g6}
+C {lab_pin.sym} 2780 900 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 2820 930 0 1 {name=l288 lab=g7}
+C {lab_pin.sym} 2820 900 0 1 {name=l289 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MSG8 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l290 lab=g7}
+C {lab_pin.sym} -20 1200 0 0 {name=l291 lab=vss}
+C {lab_pin.sym} 20 1230 0 1 {name=l292 lab=g8}
+C {lab_pin.sym} 20 1200 0 1 {name=l293 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MSG9 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l294 lab=g8}
+C {lab_pin.sym} 380 1200 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 420 1230 0 1 {name=l296 lab=g9}
+C {lab_pin.sym} 420 1200 0 1 {name=l297 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MSG10 l=10u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l298 lab=g9}
+C {lab_pin.sym} 780 1200 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 820 1230 0 1 {name=l300 lab=sx}
+C {lab_pin.sym} 820 1200 0 1 {name=l301 lab=vcn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MSI l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l302 lab=sx}
+C {lab_pin.sym} 1180 1200 0 0 {name=l303 lab=bias_ok}
+C {lab_pin.sym} 1220 1230 0 1 {name=l304 lab=sy}
+C {lab_pin.sym} 1220 1200 0 1 {name=l305 lab=sx}
+T {start-up into vbn while bias_ok is low, at any battery level, so the zero-current state is no DC solution} 1260 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MSR l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l306 lab=sy}
+C {lab_pin.sym} 1580 1200 0 0 {name=l307 lab=pd_n}
+C {lab_pin.sym} 1620 1230 0 1 {name=l308 lab=vbn}
+C {lab_pin.sym} 1620 1200 0 1 {name=l309 lab=sy}
+T {no start-up in power-down} 1660 1140 0 0 0.2 0.2 {}
