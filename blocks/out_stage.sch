@@ -56,15 +56,15 @@ T {one of two units, so MPD carries half of ib_out} 1560 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MO1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l33 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} -20 600 0 0 {name=l34 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 630 0 1 {name=l35 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 630 0 1 {name=l35 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 600 0 1 {name=l36 sig_type=std_logic lab=vreg}
 T {thick oxide, L of 1 um holds the crowbar peak near 20 nA while node a stays light} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MO2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 570 0 1 {name=l37 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 520 570 0 1 {name=l37 sig_type=std_logic lab=b}
 C {lab_pin.sym} 480 600 0 0 {name=l38 sig_type=std_logic lab=a}
 C {lab_pin.sym} 520 630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 600 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {thick oxide, drives 65 fF in a few ns} 560 550 0 0 0.2 0.2 {}
+T {thick oxide; its load is the next stage only, so b switches fast even on the slow node a} 560 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C4 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l41 sig_type=std_logic lab=vsrep}
 C {lab_pin.sym} 0 930 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -75,3 +75,25 @@ C {iopin.sym} -400 -540 0 0 {name=p3 lab=vreg}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=vss}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=ib_out}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=clk}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l43 lab=vreg}
+C {lab_pin.sym} 380 0 0 0 {name=l44 lab=b}
+C {lab_pin.sym} 420 30 0 1 {name=l45 lab=c}
+C {lab_pin.sym} 420 0 0 1 {name=l46 lab=vreg}
+T {thick oxide: the two thresholds add to more than vreg, so no crowbar between edges} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MB2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l47 lab=c}
+C {lab_pin.sym} 780 0 0 0 {name=l48 lab=b}
+C {lab_pin.sym} 820 30 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MC1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l51 lab=vreg}
+C {lab_pin.sym} 1180 0 0 0 {name=l52 lab=c}
+C {lab_pin.sym} 1220 30 0 1 {name=l53 lab=clk}
+C {lab_pin.sym} 1220 0 0 1 {name=l54 lab=vreg}
+T {drives clk, its wire and the counter's first cells in a few ns, so their thin-oxide clock pins draw little crowbar} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MC2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l55 lab=clk}
+C {lab_pin.sym} 1580 0 0 0 {name=l56 lab=c}
+C {lab_pin.sym} 1620 30 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l58 lab=vss}
