@@ -14,7 +14,9 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COUNTER_CELLS = ROOT / "spice" / "counter_cells.sp"
 
 # Search trials
-SEARCH_STEP_S = 250e-9
+# At 250 ns every trial with the fast clock stages stopped with 'timestep too small' at one
+# of its first clk edges (62.9 us at tt_3v3_27c); at 100 ns the same run goes through.
+SEARCH_STEP_S = 100e-9
 SKIP_CYCLES = 6              # first fast settling after a restart
 FIT_CYCLES = 5               # window of the settling fit
 FIT_WINDOWS = 8
@@ -55,31 +57,26 @@ BALANCE_A = {
 }
 
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
-# tests/test_crystal.py); a stalled run is repeated with a 10 uV vntol for the microvolt
-# nodes, then with KLU's pivoting.
-# itl1=1000: a restart's operating point on the drawn core needs more than the default 100
-# Newton iterations, after which gmin and source stepping fail (doc/failures.rst)
-# Newton aids for a restart's operating point, tried in turn: extra options, and whether the
-# live operating point is the starting guess
-RESTART_AIDS = (("", True), ("klu", True), ("", False), ("klu", False), ("itl1=5000", False))
-SOLVERS = ("", ".option klu")
+# tests/test_crystal.py); a stalled run is repeated once with a 10 uV vntol for the microvolt
+# nodes.
 OPTION_SETS = (
-    ".option method=trap reltol=1e-4 itl1=1000",
-    ".option method=trap reltol=1e-4 itl1=1000 vntol=1e-5",
-    ".option method=trap reltol=1e-4 itl1=1000 klu vntol=1e-5",
+    ".option method=trap reltol=1e-4",
+    ".option method=trap reltol=1e-4 vntol=1e-5",
 )
 
-# Slow nodes that a restart holds in its operating point, and the crystal's two states
-# vreg is held too: with the rail free, the restart's operating point can fall into the dead
-# state (vreg 0.12 V at tt_3v3_27c, doc/failures.rst)
+# Slow nodes that a restart holds in its operating point, and the crystal's two states.
+# vreg and the regulator's nodes are held too: with the core's nodes alone held, and the last
+# live solution as guess, the restart's operating point fell into ngspice's transient
+# fallback (vreg 0.06 V at ss_1v8_0c, a stop at the initial timepoint at tt_3v3_27c), while
+# the whole macro's free operating point was live at both corners.
 STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.vreg)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
 REGULATOR = "xtop.xregulator"
+FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
+FLOP_CYCLES = 10
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
            "v(im)", "v(vc)", transient.CORE]
-FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
-FLOP_CYCLES = 10
 
 
 def corner_value(name):
@@ -99,19 +96,15 @@ def balance_guess():
     return BALANCE_A["tt_3v3_27c"]
 
 
-def live_log(deck, folder, name, live, solvers=SOLVERS):
-    """Run an operating-point deck with Sparse, then with KLU, until its log reads live.
+def live_log(deck, folder, name, live):
+    """Run an operating-point deck and report when its log does not read live.
 
-    On most mismatch samples of the drawn core at tt_3v3_27c Sparse's pivoting lands in the
-    dead state where KLU finds the live one; either is ngspice's own operating point.  The
-    deck holds spice.OPTIONS_MARK where the solver goes; solvers may add further tries.  The
-    last log is returned either way.
+    The deck holds spice.OPTIONS_MARK where options may go.  The log is returned either way,
+    so that the caller fails with the figures that it read.
     """
-    for attempt, solver in enumerate(solvers):
-        log = spice.run(deck.replace(spice.OPTIONS_MARK, solver), folder, "%s%d" % (name, attempt))
-        if live(log):
-            break
-        print("%s: operating point dead with solver %d" % (name, attempt), flush=True)
+    log = spice.run(deck.replace(spice.OPTIONS_MARK, ""), folder, name)
+    if not live(log):
+        print("%s: operating point dead" % name, flush=True)
     return log
 
 
@@ -182,7 +175,6 @@ class Bench:
             "rpd pd_drive pd 1k",
             "xtop vbat 0 pd xi xo clk pacexo",
             "cclk clk 0 {cload_clk}",
-            spice.SHUNT,
             spice.OPTIONS_MARK,
         ]
         return lines
@@ -196,8 +188,9 @@ class Bench:
         control += ['echo "%s = $&%s"' % (name, node) for name, node in probes.items()]
         control += ["let ibias = 1e9 * %s" % transient.CORE, 'echo "ibias_na = $&ibias"',
                     "wrnodev live_nodes.txt", ".endc", ".end"]
-        deck = "\n".join(lines + control).replace(
-            spice.OPTIONS_MARK, OPTION_SETS[0] + "\n" + spice.OPTIONS_MARK) + "\n"
+        # ngspice's default tolerances: with reltol=1e-4 the same operating point was dead at
+        # ss_1v8_0c while the plain deck op.sp was live
+        deck = "\n".join(lines + control) + "\n"
 
         def live(log):
             return (spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
@@ -214,12 +207,12 @@ class Bench:
                               for index, node in enumerate(STATE_NODES)})
 
     def write_guess(self, dump_name="live_nodes.txt"):
-        """Keep node voltages as the next restart's starting guess for Newton.
+        """Keep node voltages as the next restart's starting guess, and the regulator's to hold.
 
-        A restart's operating point, with the slow nodes held by .ic, failed gmin and source
-        stepping from ngspice's own guess and fell into the dead state (doc/failures.rst).
         The guess is the free operating point just checked live, or the last solution of the
-        latest live run, whose inner bias nodes lie near the restart's; it sets no state.
+        latest live run; it sets no state.  With the guess alone, the restart's operating point
+        fell into ngspice's transient fallback at tt_3v3_27c and ss_1v8_0c, so the regulator's
+        nodes are held at the same solution (see STATE_NODES).
         """
         dump = self.folder / dump_name
         if not dump.is_file():
@@ -227,30 +220,23 @@ class Bench:
         lines = [line.replace(".ic ", ".nodeset ", 1) for line in dump.read_text().splitlines()
                  if line.startswith(".ic ")]
         if not lines:
-            raise spice.SimulationError("op: no node voltage in %s" % dump)
+            raise spice.SimulationError("no node voltage in %s" % dump)
         self.guess = self.folder / (dump_name.split("_")[0] + ".nodeset")
         self.guess.write_text("\n".join(lines) + "\n")
-        # The regulator's own nodes are held at the same solution through the restart's
-        # operating point, which then only solves the core around its slow nodes: with the
-        # guess alone the reference fell into its zero-current state at ss_1v8_0c, where the
-        # start-up is armed in DC only by leakage (doc/failures.rst)
         held = [line for line in dump.read_text().splitlines()
                 if line.startswith(".ic v(%s." % REGULATOR)]
         if not held:
-            raise spice.SimulationError("op: no regulator node in %s" % dump)
+            raise spice.SimulationError("no regulator node in %s" % dump)
         self.held = self.folder / (dump_name.split("_")[0] + "_held.ic")
         self.held.write_text("\n".join(held) + "\n")
 
-    def deck(self, state, current, cycles, battery, step, aid=("", True)):
-        extra, guess = aid
+    def deck(self, state, current, cycles, battery, step):
         # half a cycle spare, since the trapezoidal rule runs slow at the search step
         stop = (cycles + 0.5) / self.frequency if cycles else 2 * step
-        # The .ic restores a state of the circuit's own transient; the free operating point
-        # was checked live in operating_point()
+        # The .ic holds the slow nodes, the regulator and the crystal; the rest comes from the
+        # restart's own operating point, with the guess as Newton's start
         lines = ["steady run"] + self.circuit(battery)
-        if guess:
-            lines.append(".include %s" % self.guess)
-        lines += [".include %s" % self.held, state.ic(current),
+        lines += [".include %s" % self.guess, ".include %s" % self.held, state.ic(current),
                   ".tran %g %g 0 %g" % (step, stop, step)]
         lines += [
             ".control",
@@ -268,50 +254,22 @@ class Bench:
             ".endc",
             ".end",
         ]
-        text = "\n".join(lines) + "\n"
-        return text.replace(spice.OPTIONS_MARK, spice.OPTIONS_MARK + "\n.option " + extra) if extra else text
-
-    def live_aid(self, state, current, battery, step, name):
-        """Pick the first further Newton aid with which the restart's operating point is live.
-
-        Which one converges changes from restart to restart on the drawn core, and a failed
-        operating point silently becomes ngspice's transient one, in the dead state.  Each
-        aid is tried on a run of two steps.
-        """
-        for index, aid in enumerate(RESTART_AIDS[1:], start=1):
-            (self.folder / "trial.txt").unlink(missing_ok=True)
-            spice.run_robust(self.deck(state, current, 0, battery, step, aid), self.folder,
-                             "%s_op%d" % (name, index), OPTION_SETS)
-            vreg = spice.read_table(self.folder / "trial.txt", VECTORS)["v(xtop.vreg)"][0]
-            if vreg >= transient.LIVE_RAIL_V:
-                return aid
-            print("  %s: restart operating point dead (vreg %.3f V) with aid %d"
-                  % (name, vreg, index), flush=True)
-        raise spice.SimulationError("%s: every restart operating point was dead" % name)
+        return "\n".join(lines) + "\n"
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
             skip=SKIP_CYCLES):
         """One restart from state at the given motional current, read after skip cycles.
 
-        The run starts with the first aid; only when it begins in the dead state are the
-        other aids probed and the run repeated with the first live one.  With no live aid
-        the run fails.
+        A restart whose own operating point is dead fails.
         """
-        aid = RESTART_AIDS[0]
-        for attempt in range(2):
-            for output in ("trial.txt", "edges.txt"):
-                (self.folder / output).unlink(missing_ok=True)
-            spice.run_robust(self.deck(state, current, cycles, battery, step, aid), self.folder,
-                             name, OPTION_SETS)
-            table = spice.read_table(self.folder / "trial.txt", VECTORS)
-            if table["v(xtop.vreg)"][0] >= transient.LIVE_RAIL_V:
-                break
-            if attempt:
-                raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
-                                            % (name, table["v(xtop.vreg)"][0]))
-            print("  %s: restart operating point dead (vreg %.3f V) with aid 0"
-                  % (name, table["v(xtop.vreg)"][0]), flush=True)
-            aid = self.live_aid(state, current, battery, step, name)
+        for output in ("trial.txt", "edges.txt"):
+            (self.folder / output).unlink(missing_ok=True)
+        spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
+                         OPTION_SETS)
+        table = spice.read_table(self.folder / "trial.txt", VECTORS)
+        if table["v(xtop.vreg)"][0] < transient.LIVE_RAIL_V:
+            raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
+                                        % (name, table["v(xtop.vreg)"][0]))
         # Reject a run whose rail leaves regulation, as a broken restart state once did
         # (vreg at 3.2 V within 2 us, doc/failures.rst)
         rail = table["v(xtop.vreg)"]
@@ -326,10 +284,10 @@ class Bench:
         return Reading(table, cycles, skip, edges)
 
     def anchor(self):
-        """Keep the present guess and held regulator nodes for every later run.
+        """Keep the present guess for every later run.
 
         Runs that must start alike, such as the ripple pair, then start from the same
-        solution, not each from the end of the run before.
+        guess, not each from the end of the run before.
         """
         self.anchored = True
 
@@ -532,7 +490,6 @@ def impedance_deck(bench, vbat, vgdc, frequency):
     """.ac of the crystal's pins at the settled bias, with vgdc held and the macro laid flat."""
     lines = ["impedance at the settled bias"] + flat_macro(bench, vbat, vgdc) + [
         "cshunt xi xo {xtal_c0}",
-        spice.SHUNT,
         spice.OPTIONS_MARK,
         ".control",
         "set num_threads=1",
@@ -548,28 +505,6 @@ def impedance_deck(bench, vbat, vgdc, frequency):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def impedance_guess(bench):
-    """The last live run's inner node voltages as .nodeset lines under the flat deck's names.
-
-    xi and xo are left out: the deck ties them together for DC through vtest.
-    """
-    path = bench.folder / "end_nodes.txt"
-    if not path.is_file():
-        raise spice.SimulationError("no live run to take the impedance deck's guess from")
-    lines = []
-    for line in path.read_text().splitlines():
-        if not line.startswith(".ic "):
-            continue
-        node, value = (part.strip() for part in line[4:].split("="))
-        if node.startswith("v(xtop."):
-            lines.append(".nodeset v(%s = %s" % (node[len("v(xtop."):], value))
-        elif node == "v(clk)":
-            lines.append(".nodeset %s = %s" % (node, value))
-    guess = bench.folder / "impedance.nodeset"
-    guess.write_text("\n".join(lines) + "\n")
-    return guess
 
 
 def oscillation_frequency(lm, cm, reactance, guess):
@@ -588,12 +523,7 @@ def ac_frequency(bench, vbat, vgdc, name):
         return (spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
                 and spice.log_value(log, "ibias_na") >= SETTLED_BIAS_NA)
 
-    # At ss_1v8_0c both solvers failed from ngspice's own guess and its transient fallback
-    # stopped; the third try starts Newton from the last live run's solution (a .nodeset,
-    # which sets no state)
-    solvers = SOLVERS + (".include %s" % impedance_guess(bench),)
-    log = live_log(impedance_deck(bench, vbat, vgdc, bench.frequency), bench.folder, name, live,
-                   solvers)
+    log = live_log(impedance_deck(bench, vbat, vgdc, bench.frequency), bench.folder, name, live)
     vreg, ibias = spice.log_value(log, "vreg_v"), spice.log_value(log, "ibias_na")
     if vreg < transient.LIVE_RAIL_V or ibias < SETTLED_BIAS_NA:
         raise spice.SimulationError("%s: the operating point is not live (vreg %.3f V, core "
@@ -628,9 +558,10 @@ def pwl(time, value):
 def flop_current(bench, reading):
     """Supply current of the counter's first flip-flop on the recorded clk.
 
-    In the macro's own transient the flip-flop stops ngspice with 'timestep too small' at xi,
-    both from its CLK pin on clk and from its current on vreg, so it runs in a deck of its
-    own on the last cycles of the final window, with vreg, amp_ok and rst_n at their means.
+    In the macro's own transient the flip-flop stops ngspice with 'timestep too small' at its
+    first clk edge; on an ideal rail beside the macro, or with vreg held, the same run goes
+    through.  So it runs in a deck of its own on the last cycles of the final window, with
+    vreg, amp_ok and rst_n at their means.
     Its CLK pin is a few fF beside the 50 fF of {cload_clk}, and its current is added to the
     battery's, which the linear regulator passes through.
     """
