@@ -14,10 +14,6 @@ rpd pd_drive pd 1k
 xtop vbat 0 pd xi xo clk pacexo
 cclk clk 0 {cload_clk}
 
-* The run starts from the operating point with pd low, which ngspice finds at ss only with
-* the 10 TOhm shunt: the start-up is armed there by leakage alone.
-.include shunt.inc
-
 .option method=gear reltol=1e-4 klu vntol=1e-5
 .tran 0.5u 20m 0 0.5u
 

@@ -29,9 +29,6 @@ xd1 id1 id1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xe1 ie1 ie1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xf1 if1 if1 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 
-* ngspice finds the live operating point at ss only with the 10 TOhm shunt
-.include shunt.inc
-
 .control
 set num_threads=1
 * light load: operating point, then voltage and current injection

@@ -18,8 +18,6 @@ cshunt xi xo {xtal_c0}
 cpad_xi xi 0 {xtal_cpad}
 cpad_xo xo 0 {xtal_cpad}
 
-.include shunt.inc
-
 .control
 set num_threads=1
 op
