@@ -378,10 +378,10 @@ C {lab_pin.sym} 20 2400 0 1 {name=l227 lab=vbat}
 T {one fifth of the reference current for the vcp sink} 60 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MQC l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 1 {name=l228 lab=q1}
-C {lab_pin.sym} 380 2400 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 380 2400 0 0 {name=l229 lab=vlow}
 C {lab_pin.sym} 420 2430 0 1 {name=l230 lab=dcs}
 C {lab_pin.sym} 420 2400 0 1 {name=l231 lab=q1}
-T {gate on vss, not vcp, so a high vcp cannot switch off its own sink; keeps MQP under 3.3 V} 460 2340 0 0 0.2 0.2 {}
+T {gate on vlow, not vcp, so a high vcp cannot switch off its own sink; holds q1 a threshold above vlow, so MQP stays under 3.3 V} 460 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MQD l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=l232 lab=dcs}
 C {lab_pin.sym} 780 2400 0 0 {name=l233 lab=dcs}
