@@ -2,8 +2,7 @@ lpf_buffer loop in the whole macro, at the live start-up operating point
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../spice/counter_first_cells.sp
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}

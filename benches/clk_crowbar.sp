@@ -1,7 +1,6 @@
 supply current of the counter's first flip-flop against its clock edge
 
 .include ../spice/counter_cells.sp
-.include sg13g2_stdcell.spice
 
 * xi at the settled swing about the core's DC level at tt, vsrep at its start-up level
 .param xi_dc=0.523 vsrep_dc=0.786 swing=0.2 rail=1.2 period=30.518u

@@ -2,8 +2,7 @@ core current under a large motional drive switched on from rest
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../spice/counter_first_cells.sp
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}

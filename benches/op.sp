@@ -2,6 +2,7 @@ operating point of the whole macro
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
+.include ../spice/counter_load.sp
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 
@@ -11,7 +12,7 @@ rbat supply vbat 10
 vpd_source pd_drive 0 dc 0
 rpd pd_drive pd 1k
 
-xtop vbat 0 pd xi xo clk pacexo
+xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 * ngspice's own operating point: no node set, no shunt to ground

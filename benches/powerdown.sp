@@ -2,8 +2,7 @@ power-down battery current
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../build/spice/clock_ok_counter.spice
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 .include crystal.inc
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 

@@ -2,8 +2,7 @@ negative resistance at the start-up bias
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../spice/counter_first_cells.sp
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 
 * battery through its source resistance, pd driven low
 vbat_source supply 0 dc {vdd}

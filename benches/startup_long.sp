@@ -2,8 +2,7 @@ long start-up from a small swing, whole macro
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../spice/counter_first_cells.sp
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 
 * small initial swing: a short pump burst in series with the motional branch
 .param pump_v=1 pump_f=32768 pump_cycles=8 pump_delay=50u

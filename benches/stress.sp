@@ -2,8 +2,7 @@ device voltages over power-down, wake-up and power-on
 
 .include ../spice/regulator.sp
 .include ../spice/pacexo.sp
-.include ../spice/counter_first_cells.sp
-.include sg13g2_stdcell.spice
+.include ../spice/counter_load.sp
 .param pump_v=0 pump_f=32768 pump_cycles=1 pump_delay=0
 .include crystal.inc
 

@@ -92,8 +92,8 @@ OPTION_SETS = (
 STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.vreg)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
 REGULATOR = "xtop.xregulator"
-FLOP_SKIP_CYCLES = 2         # the flip-flop's first edges after power-up
-FLOP_CYCLES = 10
+CLOCK_SKIP_CYCLES = 2        # the first cells' first edges after power-up
+CLOCK_CYCLES = 10
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
            "v(im)", "v(vc)", transient.CORE]
@@ -187,8 +187,7 @@ class Bench:
         self.anchored = False
 
     def includes(self, top=True):
-        stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-        lines = [".include %s" % self.header, ".include %s" % self.netlist, ".include %s" % stdcells]
+        lines = [".include %s" % self.header, ".include %s" % self.netlist]
         lines += [".include %s" % level for level in self.levels
                   if top or not level.endswith("pacexo.sp")]
         return lines
@@ -664,6 +663,46 @@ def balance(bench, state, start):
                                 "allowed" % (envelope, FINAL_ENVELOPE_PCT_PER_MS))
 
 
+def pwl(time, value):
+    points = ["%.6e %.6f" % pair for pair in zip(time, value)]
+    return "pwl(\n+ " + "\n+ ".join(" ".join(points[index:index + 8])
+                                     for index in range(0, len(points), 8)) + ")"
+
+
+def first_cells_current(bench, reading):
+    """Supply current of the counter's first cells on the recorded clk, amp_ok and rst_n.
+
+    The kit's cells on vreg stop the macro's transient at their first clk edge, so they run
+    in a deck of their own on the last cycles of the final window, with vreg, amp_ok and rst_n
+    at their means.  Gear integration stops these cells without a message, so the deck is
+    trapezoidal.
+    """
+    raw, edges = reading.edge_table, reading.edges
+    begin = edges[-CLOCK_CYCLES - CLOCK_SKIP_CYCLES - 1]
+    late = raw["time"] > begin
+    time = np.concatenate(([0.0], raw["time"][late] - begin))
+    clk = np.concatenate(([np.interp(begin, raw["time"], raw["v(clk)"])], raw["v(clk)"][late]))
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    levels = {node: reading.mean(node) for node in ("v(xtop.vreg)", "v(xtop.amp_ok)", "v(xtop.rst_n)")}
+    window = (edges[-CLOCK_CYCLES - 1] - begin, edges[-1] - begin)
+    lines = ["counter's first cells on the recorded clk", ".include %s" % bench.header,
+             ".include %s" % stdcells, ".include %s" % FIRST_CELLS,
+             "vclk clk 0 %s" % pwl(time, clk),
+             "vrail rail 0 dc %.6f" % levels["v(xtop.vreg)"],
+             "vsense rail vdd dc 0",
+             "vamp_ok amp_ok 0 dc %.6f" % levels["v(xtop.amp_ok)"],
+             "vrst_n rst_n 0 dc %.6f" % levels["v(xtop.rst_n)"],
+             "xcells clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
+             "cclock_ok clock_ok 0 10f",
+             ".option reltol=1e-4",
+             ".tran 1n %g 0 50n" % time[-1],
+             ".control", "set num_threads=1", "save i(vsense)", "run",
+             "meas tran cells avg i(vsense) from=%g to=%g" % window,
+             'echo "cells_current = $&cells"', ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", bench.folder, "first_cells_clocked")
+    return spice.log_value(log, "cells_current")
+
+
 def counter_current(bench, vreg, netlist, name):
     """Quiescent supply current of a clock_ok_counter netlist on a rail at vreg.
 
@@ -702,16 +741,20 @@ def figures(bench, reading, trials):
     inside = measure.window(time, edges)
     raw = reading.edge_table
     late = raw["time"] >= edges[0]
-    # The transient carries the counter's first cells; the rest of the routed counter is static
+    # The routed counter's quiescent current, with its first cells' current on the recorded
+    # clk in place of theirs
     macro = -reading.mean("i(vbat_source)")
     counter = counter_current(bench, vreg, COUNTER, "counter")
-    first_cells = counter_current(bench, vreg, FIRST_CELLS, "first_cells")
-    print("counter: %.2f nA quiescent, %.2f nA of it in its first cells"
-          % (counter * 1e9, first_cells * 1e9), flush=True)
+    quiet_cells = counter_current(bench, vreg, FIRST_CELLS, "first_cells")
+    clocked_cells = first_cells_current(bench, reading)
+    print("counter: %.2f nA quiescent, %.2f nA of it in its first cells, which draw %.2f nA on "
+          "the recorded clk" % (counter * 1e9, quiet_cells * 1e9, clocked_cells * 1e9), flush=True)
+    counter_total = counter - quiet_cells + clocked_cells
     result = {
-        "ibat_na": (macro + counter - first_cells) * 1e9,
+        "ibat_na": (macro + counter_total) * 1e9,
         "ibat_macro_na": macro * 1e9,
-        "counter_na": counter * 1e9,
+        "counter_na": counter_total * 1e9,
+        "clock_cells_na": clocked_cells * 1e9,
         "core_na": reading.mean(transient.CORE) * 1e9,
         "freq_hz": reading.frequency(),
         "freq_xi_hz": 1.0 / measure.period(measure.mean_crossings(time[inside], table["v(xi)"][inside]),

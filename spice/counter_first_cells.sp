@@ -1,8 +1,7 @@
 * clock_ok counter's first cells
 
 * The counter's cells on clk, amp_ok and rst_n, as the stock flow routes them, under the
-* counter's own name.  Long transients take this in place of the routed counter, whose static
-* current steady adds from a run of its own; clock_ok stays low.
+* counter's own name.  steady drives them with the recorded clk; clock_ok stays low.
 .subckt clock_ok_counter clk rst_n amp_ok clock_ok vdd vss
 
 * clock tree root and one leaf buffer

@@ -8,7 +8,7 @@ xxo xi xo vreg vss vgdc vs vsrep amp_ok ib_trickle ib_boost ib_ampok ib_buf ib_b
 vcore vsc vss dc 0
 xout xi vsrep vreg vss ib_out clk out_stage
 
-* Long transients define clock_ok_counter as its first cells alone (spice/counter_first_cells.sp)
+* The analog benches define clock_ok_counter as its pin loads (spice/counter_load.sp)
 xcounter clk rst_n amp_ok clock_ok vreg vss clock_ok_counter
 
 * estimated wire loads

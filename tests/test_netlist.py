@@ -31,11 +31,12 @@ def test_macro_holds_the_counter():
     assert counters[0][1:5] == ["clk", "rst_n", "amp_ok", "clock_ok"]
 
 
-def test_first_cells_stand_in_for_the_routed_counter():
+@pytest.mark.parametrize("name", ["counter_first_cells.sp", "counter_load.sp"])
+def test_stand_ins_have_the_routed_counter_pins(name):
     routed = ROOT / "build" / "spice" / "clock_ok_counter.spice"
     assert routed.is_file(), "%s is missing: run make netlist first" % routed
-    first = ROOT / "spice" / "counter_first_cells.sp"
-    assert subckt_pins(first, "clock_ok_counter") == subckt_pins(routed, "clock_ok_counter")
+    stand_in = ROOT / "spice" / name
+    assert subckt_pins(stand_in, "clock_ok_counter") == subckt_pins(routed, "clock_ok_counter")
 
 
 def test_missing_subckt_fails(tmp_path):
