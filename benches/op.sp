@@ -16,6 +16,7 @@ xtop vbat 0 pd xi xo clk clock_ok pacexo
 cclk clk 0 {cload_clk}
 
 * ngspice's own operating point: no node set, no shunt to ground
+.option klu
 .control
 set num_threads=1
 op

@@ -6,8 +6,9 @@ specification and the plan. Each finding below has a failing case that they
 worked through by hand, the fix that the design carries, and the bench or test
 that covers it. Rows R1 to R12 come from the first review of the plan. Rows S1
 to S5 come from a second reading of the plan, done without simulation, and were
-checked here with the shortest bench that shows them. Rows from R13 on come from
-the review of the first whole circuit.
+checked here with the shortest bench that shows them. Rows R13 to R27 come from
+the review of the first whole circuit, and rows R28 to R33 from the review of the
+fourth landing.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,66 @@ the review of the first whole circuit.
        crossings. steady also prints freq_xi_hz (xi about its own one-period
        mean) and freq_ac_hz (the .ac impedance at the settled vgdc).
      - tests/test_measure.py (a sine whose DC drifts); steady, ripple and line
+   * - R28
+     - The core's bias pseudo-resistor had its well on xi and rectified the
+       swing, so mean(xo) fell 50 to 115 mV below mean(xi). At ff 3.6 V 70 C
+       M1 then entered triode at its current peak, vgdc turned up with
+       amplitude and the loop folded into a high state (steady at ff: 379 mV,
+       9.4 % duty, amp_ok low).
+     - serious
+     - Two thick-oxide PMOS in series (W 0.3 um, L 5 um, gates at vss), both
+       wells and the shared node on the middle node, in the schematic and the
+       layout. steady at ff now settles at 279 mV and 56.9 % duty with amp_ok
+       high. The plan's budget of 150 to 230 mV over corners is not met (170
+       to 279 mV): three loop settings that narrow the spread moved the duty
+       out of its row first (doc/failures.rst).
+     - bench fold (row fold, at most 20 nA at every corner) and the planted
+       fault tests/faults/well_on_xi.patch; steady's gate_swing, clock_duty
+       and amp_ok_settled at ff
+   * - R29
+     - The whole macro's operating point failed Newton, gmin and source
+       stepping at tt and ss, and ngspice's transient fallback stopped with
+       vreg near 0.1 V, while the regulator alone converged.
+     - serious
+     - The leakage-armed start-up of ptat_ref is replaced by a start-up into
+       vbn while bias_ok is low, the vcp sink copies the PMOS side, and the
+       shunt is gone from rneg, regloop, bufloop, brownout and steady. With
+       Sparse the operating point at ss was still dead, with KLU it is live
+       at every corner, and some mismatch samples still fail with either
+       solver. Open.
+     - benches op (rows operating_point and operating_point_mismatch) and
+       insertion (rows insertion_rail and insertion_level)
+   * - R30
+     - clk's slow edges (258 ns at tt) made the counter's first cell draw
+       27 nA of crowbar.
+     - serious
+     - Two thick-oxide inverters after the old output stage give edges of
+       8.7 ns at tt. At a 250 ns step the macro's transient then stops, with
+       no single regulator node found as its root, so the searches run at
+       100 ns. The kit's cells cannot ride in the macro's transient: they stop
+       it at their first clk edge and defeat its operating point at 1.8 V.
+     - row clk_edge at every corner; steady's clock_cells_na
+   * - R31
+     - supply_current left out the counter's static current, and clock_ok was
+       not a pin of the macro's netlist.
+     - serious
+     - The Makefile routes the counter with the stock flow and writes it in
+       the kit's cells (flow/counter_spice.py); spice/pacexo.sp holds it with
+       the pin clock_ok. The analog benches take its pin loads, and steady
+       adds the routed counter's quiescent current and its first cells on the
+       recorded clk to the battery current.
+     - supply_current on the whole macro; tests/test_netlist.py
+   * - R32
+     - CI took 257 CPU-minutes against the plan's 150.
+     - serious
+     - The searches start at the corner's balance, size their steps by the
+       loss's slope and trust the change that a run has shown; the ripple pair
+       fits 4 cycles after 6; the power-on and wake-up decks are shorter. On
+       the old output stage this brought the sign-off to about 150
+       CPU-minutes. The 100 ns search step of R30 raises it again. Open.
+     - the CI run's CPU-minutes in the README
+   * - R33
+     - The leaf schematics are grids of devices joined by net labels.
+     - minor
+     - Drawn as schematics once every row of the specification is met.
+     - none yet

@@ -321,6 +321,41 @@ Wake-up and power-on steps
    the 10 us battery ramp stopped likewise. Both decks run at 0.25 us on the
    one integration setting, and the wake-up deck's pd edges take 100 ns.
 
+Newton stalled at the reference's and the rail's folds
+   ngspice's debug trace showed dynamic gmin stepping stalling at about
+   2.4e-9 S where the reference starts and at 6.6e-10 S where bias_ok releases
+   the pass gate, and source stepping failing at 0.1 to 0.2 % of the supply.
+   The start-up now injects into vbn while bias_ok is low, a control that
+   gmin's pull towards ground turns on, and MOK is wide and short so that
+   bias_ok releases the pass gate at a larger gmin. The whole macro's
+   operating point then converged at every corner with no shunt.
+
+Partly started reference on a slow insertion
+   On a slow battery ramp the reference stayed near vbn 0.27 V with vcp high
+   and the cascodes starved, because bias_ok had risen through MOK at a low
+   battery and cut the injection. The vcp sink now copies the PMOS side
+   (MQP), so a high vcp pulls itself down. The insertion deck stopped at 20
+   and 5 us steps where the rail starts and runs at 2 us.
+
+Operating point at ss with the symmetric bias resistor
+   With the core's new bias resistor the whole macro's operating point at ss
+   fell back to the transient op again with Sparse (vreg 0.060 V), while KLU
+   converged live at every corner. KLU is the solver of the macro's
+   operating points. Over the mismatch run at tt three samples still fail
+   with KLU, and one failed with Sparse on the old core. A transient op of
+   5 ms (ngspice's optran) reached the live state but stops short of a DC
+   solution (start-up bias 31.3 nA at 5 ms, 28.5 nA at 12 ms), so it is not
+   used.
+
+Kit cells on vreg defeat the operating point at 1.8 V
+   With the counter's first cells on vreg the whole macro's operating point
+   failed gmin stepping, source stepping and every option tried at ss and at
+   tt with a 1.8 V battery, while the same cells on an ideal 1.2 V source
+   converged and a transient from the fallback's end state reached the live
+   rail within 1 ms. No node was found whose definition cures it, so the
+   analog benches take the counter as the capacitance of its input pins, and
+   steady simulates its cells in decks of their own.
+
 Oscillator core
 ---------------
 
@@ -447,6 +482,22 @@ Counter flip-flop in the macro's transient
    'timestep too small' at xi within 64 us. The flip-flop on an ideal copy of
    clk ran, on the macro's clk it stopped. steady now drives it from the
    recorded clk in a deck of its own and adds its supply current to ibat.
+
+Fast stages stop the search at 250 ns
+   Two thick-oxide inverters after the old stage give clk edges of 7 to
+   11 ns, but a search run at 250 ns then stopped at 33 us to 0.93 ms with
+   'timestep too small', between clk edges as well as at them. Holding vreg
+   with an ideal source cures it, holding any one regulator node only moves
+   the stop, and 5 fF of wire load on each of the stage's inner nodes does
+   not help. The searches run at 100 ns, which costs about 2.5 times the
+   time of a run. A final stage of W 8 um and W 4 um stopped even at 100 ns.
+
+Kit cells stop the macro's transient
+   The kit's flip-flop or buffer on clk and vreg stopped the macro's
+   transient at its first clk edge (3.8 us). It runs through with vreg held
+   or with the cell on an ideal rail, and a 10 kOhm and MIM filter on its
+   supply did not cure it. Gear integration stops a deck of these cells alone
+   without any message, so their decks are trapezoidal.
 
 Layout
 ------

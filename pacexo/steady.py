@@ -76,6 +76,10 @@ BALANCE_A = {
     "ff_3v6_70c": 288e-9,
 }
 
+# KLU for the macro's operating points, as in op.sp: Sparse's pivoting stalls Newton's method
+# at ss_1v8_0c on the symmetric bias resistor, where KLU converges live
+OP_SOLVER = ".option klu"
+
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
 # tests/test_crystal.py); a stalled run is repeated once with a 10 uV vntol for the microvolt
 # nodes.
@@ -117,12 +121,12 @@ def balance_guess():
 
 
 def live_log(deck, folder, name, live):
-    """Run an operating-point deck and report when its log does not read live.
+    """Run an operating-point deck with the macro's solver and report when it is not live.
 
-    The deck holds spice.OPTIONS_MARK where options may go.  The log is returned either way,
+    The deck holds spice.OPTIONS_MARK where the solver goes.  The log is returned either way,
     so that the caller fails with the figures that it read.
     """
-    log = spice.run(deck.replace(spice.OPTIONS_MARK, ""), folder, name)
+    log = spice.run(deck.replace(spice.OPTIONS_MARK, OP_SOLVER), folder, name)
     if not live(log):
         print("%s: operating point dead" % name, flush=True)
     return log
