@@ -678,8 +678,9 @@ def first_cells_current(bench, reading):
 
     The kit's cells on vreg stop the macro's transient at their first clk edge, so they run
     in a deck of their own on the last cycles of the final window, with vreg, amp_ok and rst_n
-    at their means.  Gear integration stops these cells without a message, so the deck is
-    trapezoidal.
+    at their means.  Gear integration stops these cells without a message, and trapezoidal
+    integration at reltol 1e-4 stopped them at ss_1v8_0c, so the deck takes the default
+    tolerances and then a damped trapezoidal rule.
     """
     raw, edges = reading.edge_table, reading.edges
     begin = edges[-CLOCK_CYCLES - CLOCK_SKIP_CYCLES - 1]
@@ -698,12 +699,13 @@ def first_cells_current(bench, reading):
              "vrst_n rst_n 0 dc %.6f" % levels["v(xtop.rst_n)"],
              "xcells clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
              "cclock_ok clock_ok 0 10f",
-             ".option reltol=1e-4",
+             spice.OPTIONS_MARK,
              ".tran 1n %g 0 50n" % time[-1],
              ".control", "set num_threads=1", "save i(vsense)", "run",
              "meas tran cells avg i(vsense) from=%g to=%g" % window,
              'echo "cells_current = $&cells"', ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", bench.folder, "first_cells_clocked")
+    log = spice.run_robust("\n".join(lines) + "\n", bench.folder, "first_cells_clocked",
+                           (".option method=trap", ".option method=trap xmu=0.3"))
     return spice.log_value(log, "cells_current")
 
 
