@@ -76,9 +76,10 @@ BALANCE_A = {
     "ff_3v6_70c": 288e-9,
 }
 
-# KLU for the macro's operating points, as in op.sp: Sparse's pivoting stalls Newton's method
-# at ss_1v8_0c on the symmetric bias resistor, where KLU converges live
-OP_SOLVER = ".option klu"
+# Solvers for the macro's operating points, in turn.  With the symmetric bias resistor Sparse's
+# pivoting stalls Newton's method at ss_1v8_0c, where KLU converges live; with the ss models
+# and a 3.6 V battery KLU stalled instead.
+OP_SOLVERS = (".option klu", "")
 
 # Trapezoidal integration without damping, so that the crystal keeps its energy (see
 # tests/test_crystal.py); a stalled run is repeated once with a 10 uV vntol for the microvolt
@@ -121,14 +122,17 @@ def balance_guess():
 
 
 def live_log(deck, folder, name, live):
-    """Run an operating-point deck with the macro's solver and report when it is not live.
+    """Run an operating-point deck with KLU, then with Sparse, until its log reads live.
 
-    The deck holds spice.OPTIONS_MARK where the solver goes.  The log is returned either way,
-    so that the caller fails with the figures that it read.
+    Each is ngspice's own operating point with no node set.  The deck holds
+    spice.OPTIONS_MARK where the solver goes.  The last log is returned either way, so that
+    the caller fails with the figures that it read.
     """
-    log = spice.run(deck.replace(spice.OPTIONS_MARK, OP_SOLVER), folder, name)
-    if not live(log):
-        print("%s: operating point dead" % name, flush=True)
+    for attempt, solver in enumerate(OP_SOLVERS):
+        log = spice.run(deck.replace(spice.OPTIONS_MARK, solver), folder, "%s%d" % (name, attempt))
+        if live(log):
+            break
+        print("%s: operating point dead with solver %d" % (name, attempt), flush=True)
     return log
 
 
