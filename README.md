@@ -217,6 +217,23 @@ placed cell.
 These figures come from the flow bench on b238fed. The flow stops at the
 final database and writes no GDS, and no KLayout DRC of the counter was run.
 
+### The counter in the macro's netlist
+
+`make netlist` also routes the counter with the stock flow (in `build/counter`)
+and writes the routed netlist, fill cells included, as instances of the kit's
+standard cells (`flow/counter_spice.py`, with OpenROAD's `write_verilog
+-include_pwr_gnd` and Yosys's `write_spice`). `spice/pacexo.sp` holds it as the
+block `xcounter` on vreg, so clock_ok is a pin of the macro's netlist.
+
+The kit's cells on vreg stop the macro's transient at their first clk edge and
+defeat its operating point with a 1.8 V battery (doc/failures.rst), so the
+analog benches define `clock_ok_counter` as the Liberty capacitance of its input
+pins (`spice/counter_load.sp`). steady then adds the counter's own current to
+the battery current: the routed counter's quiescent current from a short run
+that arms it, with the current of its first cells (`spice/counter_first_cells.sp`,
+the clock tree's root and leaf buffers and two flip-flops) on the recorded clk
+in place of theirs.
+
 ## The model
 
 `pacexo/model.py` follows the three-point oscillator analysis of An Ultra Low
@@ -264,11 +281,11 @@ open at ff.
 | folder | contents |
 |---|---|
 | blocks/ | xschem leaf cells, one block a file |
-| spice/ | hand-written SPICE levels above the leaves: regulator, xo_core, pacexo, and the counter's first flip-flop as a load |
+| spice/ | hand-written SPICE levels above the leaves (regulator, xo_core, pacexo), and the counter's pin loads and first cells |
 | layout/ | the Magic script of xo_core and its KLayout helpers |
 | benches/ | ngspice decks, the crystal fixture, the counter's testbench, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
 | rtl/ | the clock_ok counter in SystemVerilog |
-| flow/ | the counter's configuration and script for the stock OpenROAD flow |
+| flow/ | the counter's configuration and script for the stock OpenROAD flow, and the writer of its SPICE block |
 | pacexo/ | measurement code, the search benches (settled state, ripple, line), the model and its bench, and the stress post script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code and the device ranges; tests/faults holds planted faults |

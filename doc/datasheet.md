@@ -27,9 +27,9 @@ layout and the other blocks from their schematics.
 | clock_ok | output | 0 to vreg | high 1,024 counted clk edges after amp_ok, low in power-down |
 
 Both outputs are at 0 V while pd is high, because vreg is discharged. The
-counter is synthesised and routed on its own. The macro's SPICE netlist
-(`spice/pacexo.sp`) does not contain it yet, so clock_ok is not one of that
-netlist's pins.
+counter is routed on its own by the stock flow, and the build writes the routed
+netlist in the kit's cells as a block of the macro's SPICE netlist
+(`spice/pacexo.sp`), whose pins include clock_ok.
 
 ## Block diagram
 
