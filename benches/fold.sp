@@ -61,12 +61,16 @@ echo "core_early_na = $&core_early_na"
 echo "core_drift_na = $&core_drift_na"
 echo "gate_swing_mv = $&gate_swing_mv"
 
-* Print the figure only from a live start and a settled window, one that moves by under 2 nA
+* Print the figure only from a run that reached its end, a live start and a settled window, one that moves by under 2 nA
 * (a tenth of the row's limit) or under 2 % of its value
 let tolerance_na = 2
 if core_late * 1e9 > 100
   let tolerance_na = 0.02 * core_late * 1e9
 end
+let t_end = time[length(time) - 1]
+if t_end < late_to * 0.999
+  echo "fold: no figure, the run stopped at $&t_end s"
+else
 if vreg_start < 1.0
   echo "fold: no figure, the operating point is not live"
 else
@@ -76,6 +80,7 @@ else
     let core_na = core_late * 1e9
     echo "core_na = $&core_na"
   end
+end
 end
 .endc
 .end

@@ -356,6 +356,19 @@ Kit cells on vreg defeat the operating point at 1.8 V
    analog benches take the counter as the capacitance of its input pins, and
    steady simulates its cells in decks of their own.
 
+Stale bias_ok after a short pd pulse: still open
+   At ss_1v8_0c the core bias settles 5.39 ms after wakeup's 50 us pd pulse
+   (limit 5 ms). In the pulse vbn falls at once, but vbp rises only from
+   1.17 to 1.22 V, so MOK keeps sourcing current while MBP, whose gate sits
+   0.5 V over vlow, cannot pull bias_ok down: bias_ok stays at 1.8 V through
+   the pulse. The DC start-up (gated by bias_ok) stays cut, and the
+   reference restarts from leakage: vbn creeps from 0.01 to 0.36 V over
+   2.5 ms and then regenerates, and the boost and its settling follow. A
+   start-up stack of 5 devices in place of 10 changed nothing (5.39 ms),
+   which rules the stack out. The first wake-up also settles late (5.08 ms),
+   from the slow tail after the boost. A pd-driven pull-up of vbp, or a
+   bias_ok reset that reaches vss without stressing MOK, is the next step.
+
 Oscillator core
 ---------------
 
@@ -498,6 +511,34 @@ Kit cells stop the macro's transient
    or with the cell on an ideal rail, and a 10 kOhm and MIM filter on its
    supply did not cure it. Gear integration stops a deck of these cells alone
    without any message, so their decks are trapezoidal.
+
+Counter run stopped at a clk edge
+   The run that reads the routed counter's quiescent current stopped with
+   'timestep too small' at an internal net of a flip-flop (5.006 us, at
+   tt_3v3_27c in a clean-clone CI run of fc6ce1e) on a 1.19 V rail at reltol
+   1e-4, while 1.185 and 1.2 V ran. The deck now takes the default tolerances,
+   then a damped trapezoidal rule, then Gear; on rails of 1.19 and 1.1933 V
+   the default run finishes. The figure moves by about 1 nA with the setting
+   and the count in the flip-flops (6.7 to 8.1 nA over those runs).
+
+Search trials stopped at ff 70 C
+   With the fast clock stages, search trials at ff_3v6_70c stopped at xi under
+   both trapezoidal settings at the 100 ns step (line's first trial at
+   0.44 ms, ripple's fourth at 0.69 ms, in a clean-clone CI run of fc6ce1e).
+   itl4 = 100 stopped at the same instant, xmu = 0.3 moved the stop to
+   0.99 ms, and a 50 ns step ran through. A search trial that stalls under
+   both settings now runs again at half the step; a final window and the
+   ripple pair keep their own steps.
+
+Fold deck stopped with the fast clock stages
+   The fold deck stops with 'timestep too small' at vbat at tt_3v3_27c
+   (4.44 ms of 6 ms). At the stop the stages a, b, c and clk all sit near
+   mid-rail together. Gear, a 10 uV vntol, xmu 0.45, itl4 = 100, KLU, a 50 ns
+   step, no shunt, a 1 mOhm battery and a 100 nF battery capacitor each
+   stopped between 0.39 and 4.44 ms. With the slow stage the same deck ran
+   (4.4, 5.4 and 10.3 nA at tt, ss and ff on the core before the symmetric
+   bias resistor). The deck now prints no figure from a run that stopped
+   before its end.
 
 Layout
 ------

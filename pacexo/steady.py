@@ -300,8 +300,18 @@ class Bench:
         """
         for output in ("trial.txt", "edges.txt"):
             (self.folder / output).unlink(missing_ok=True)
-        spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
-                         OPTION_SETS)
+        try:
+            spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
+                             OPTION_SETS)
+        except spice.SimulationError as error:
+            # A search trial that stalls under both settings runs again at half the step
+            # (doc/failures.rst); a final window or a ripple run keeps its own step.
+            if step != SEARCH_STEP_S or not any(word in str(error).lower() for word in spice.STALLS):
+                raise
+            print("%s: stalled at a %g ns step, again at %g ns" % (name, step * 1e9, step * 0.5e9),
+                  file=sys.stderr, flush=True)
+            spice.run_robust(self.deck(state, current, cycles, battery, 0.5 * step), self.folder,
+                             name, OPTION_SETS[:1])
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
         if table["v(xtop.vreg)"][0] < transient.LIVE_RAIL_V:
             raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
@@ -718,7 +728,11 @@ def counter_current(bench, vreg, netlist, name):
 
     A short run sets the flip-flops' state, since an operating point leaves them undefined:
     rst_n is released, amp_ok is high and two clk edges arm the count.  The current is the
-    mean of a window with clk low and one with clk high.
+    mean of a window with clk low and one with clk high.  Its figure moves by about 1 nA
+    with the count held in the flip-flops and with the integration setting.  The kit's
+    cells stop some of these runs with 'timestep too small' at a clk edge (at tt_3v3_27c,
+    on a rail of 1.19 V at reltol 1e-4, doc/failures.rst), so the deck takes the default
+    tolerances, then a damped trapezoidal rule, then Gear integration.
     """
     if not netlist.is_file():
         raise spice.SimulationError("%s is missing: run make netlist first" % netlist)
@@ -732,14 +746,15 @@ def counter_current(bench, vreg, netlist, name):
              "vamp_ok amp_ok 0 dc %.6f" % vreg,
              "xcounter clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
              "cclock_ok clock_ok 0 10f",
-             ".option reltol=1e-4",
+             spice.OPTIONS_MARK,
              ".tran 5n 7u",
              ".control", "set num_threads=1", "save i(vsense)", "run",
              "meas tran low avg i(vsense) from=5.2u to=5.9u",
              "meas tran high avg i(vsense) from=6.2u to=6.9u",
              "let quiescent = 0.5 * (low + high)",
              'echo "quiescent = $&quiescent"', ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", bench.folder, name)
+    log = spice.run_robust("\n".join(lines) + "\n", bench.folder, name,
+                           ("", ".option method=trap xmu=0.3", ".option method=gear"))
     return spice.log_value(log, "quiescent")
 
 
