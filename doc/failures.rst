@@ -205,6 +205,15 @@ Tighter reltol lost the fold deck's operating point
    fallback (vreg 0.12 V). The fold deck keeps the default reltol and refuses a
    figure unless it starts with the rail up.
 
+A held point of the model's curves fell dead
+   At ss_1v8_0c the model bench's curves deck read a live free operating
+   point with KLU, but one of its five held-vgdc points (0.503 V) fell into
+   the dead state (vreg 0.063 V), and the bench stopped at 'an .ac point is
+   not live' (CI run of fc6ce1e). The deck is now live only when every held
+   point is, so the next solver runs; with Sparse all five points are live
+   and model_swing reads 14.47 % (model at ss_1v8_0c on e2eb8e0 with this
+   change).
+
 Regulator and power-down control
 --------------------------------
 
@@ -368,6 +377,21 @@ Stale bias_ok after a short pd pulse: still open
    which rules the stack out. The first wake-up also settles late (5.08 ms),
    from the slow tail after the boost. A pd-driven pull-up of vbp, or a
    bias_ok reset that reaches vss without stressing MOK, is the next step.
+
+Dead operating points in the mismatch run: still open
+   In the op mismatch run at tt with KLU, samples 3 and 5 settle in a dead
+   state (vreg 0.11 V) and samples 1, 4 and 10 stop in the transient
+   fallback. In the dead state bias_ok sits at 1.07 V, so the start-up runs
+   and M1 carries 58 to 62 nA, but vcp has risen to 2.76 V with the PMOS
+   copy that sinks it off, and the PMOS cascodes of the reference are cut
+   (vbp 3.08 V). A keeper on vcp (thick-oxide NMOS W 0.3 um, L 10 um, gate
+   on vlow) made samples 1, 3, 4 and 10 live with KLU, but samples 7 and 9
+   then fell dead (vcp 1.52 V, vbp 3.05 V, M2's resistor at 0.12 V) and
+   sample 5 still stopped; with Sparse the same keeper left sample 10 dead
+   and stopped the nominal tt and ss points. The keeper is not taken; the
+   dead state's second cause, the PMOS mirror that stays off while M2
+   draws current, is not yet found (op decks of the mismatch run rerun by
+   hand with the keeper added, not committed).
 
 Oscillator core
 ---------------

@@ -175,8 +175,19 @@ def block_curves(bench, state, vbat, temperature):
                        vgdc + SWEEP_ABOVE_V)
 
     def live(log):
+        # The free operating point and every held-vgdc point: with one solver a held point
+        # fell dead at ss_1v8_0c while the free one was live (doc/failures.rst)
+        points = []
+        for line in log.splitlines():
+            if line.startswith("oppoint "):
+                try:
+                    points.append([float(word) for word in line.split()[1:]])
+                except ValueError:
+                    return False
         return (spice.log_value(log, "vreg_v") >= transient.LIVE_RAIL_V
-                and spice.log_value(log, "ibias_na") >= steady.SETTLED_BIAS_NA)
+                and spice.log_value(log, "ibias_na") >= steady.SETTLED_BIAS_NA
+                and all(len(point) == 3 and point[2] >= transient.LIVE_RAIL_V and point[1] > 0
+                        for point in points))
 
     log = steady.live_log(deck, bench.folder, "curves", live)
     if not live(log):
