@@ -93,18 +93,22 @@ def log_value(log, name):
     raise SimulationError("no value for %s in the log" % name)
 
 
-def run_robust(text, folder, name, option_sets):
+def run_robust(text, folder, name, option_sets, used=None):
     """Run a deck with each integration setting in turn until one finishes.
 
     ngspice stalls with 'timestep too small' (or, with KLU, 'out of memory') on xi at some
     battery ramps and pd edges, where the crystal pins sit at microvolts with the core off,
     and which setting stalls changes from corner to corner (doc/failures.rst).  A stall is
     not a figure: the next setting runs, and after the last one the bench fails.  Any other
-    error fails at once.
+    error fails at once.  The index of the setting that finished is appended to used, when
+    given.
     """
     for attempt, options in enumerate(option_sets):
         try:
-            return run(text.replace(OPTIONS_MARK, options), folder, name)
+            log = run(text.replace(OPTIONS_MARK, options), folder, name)
+            if used is not None:
+                used.append(attempt)
+            return log
         except SimulationError as error:
             stalled = any(word in str(error).lower() for word in STALLS)
             if not stalled or attempt == len(option_sets) - 1:

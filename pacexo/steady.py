@@ -192,6 +192,10 @@ class Bench:
         self.frequency = series * math.sqrt(1 + self.cm / (self.c0 + load))
         self.fixture = ROOT / "benches" / "crystal.inc"
         self.counted = 0
+        # The first integration setting that the runs try: once a run has stalled under one
+        # setting and finished under the next, the later runs start from that one, since at
+        # ff_3v6_70c the first setting stalled in most runs (doc/failures.rst)
+        self.first_setting = 0
         self.anchored = False
 
     def includes(self, top=True):
@@ -300,9 +304,11 @@ class Bench:
         """
         for output in ("trial.txt", "edges.txt"):
             (self.folder / output).unlink(missing_ok=True)
+        used = []
         try:
             spice.run_robust(self.deck(state, current, cycles, battery, step), self.folder, name,
-                             OPTION_SETS)
+                             OPTION_SETS[self.first_setting:], used)
+            self.first_setting += used[0]
         except spice.SimulationError as error:
             # A search trial that stalls under both settings runs again at half the step
             # (doc/failures.rst); a final window or a ripple run keeps its own step.
@@ -311,7 +317,7 @@ class Bench:
             print("%s: stalled at a %g ns step, again at %g ns" % (name, step * 1e9, step * 0.5e9),
                   file=sys.stderr, flush=True)
             spice.run_robust(self.deck(state, current, cycles, battery, 0.5 * step), self.folder,
-                             name, OPTION_SETS[:1])
+                             name, OPTION_SETS[self.first_setting:][:1])
         table = spice.read_table(self.folder / "trial.txt", VECTORS)
         if table["v(xtop.vreg)"][0] < transient.LIVE_RAIL_V:
             raise spice.SimulationError("%s: the restart began in the dead state (vreg %.3f V)"
