@@ -553,9 +553,10 @@ Search trials stopped at ff 70 C
    0.99 ms, and a 50 ns step ran through. A search trial that stalls under
    both settings now runs again at half the step; a final window and the
    ripple pair keep their own steps. At ff_3v6_70c the first setting stalled
-   in six of the model bench's first seven search runs (model at ff_3v6_70c on af710da,
-   which passed its 20-minute time-out), so once a run has finished under the
-   second setting the later runs of that bench start from it.
+   in six of the model bench's first seven search runs (model at ff_3v6_70c
+   on af710da, which passed its 20-minute time-out), so once a run has
+   finished under the second setting the later runs of that bench start
+   from it.
 
 Fold deck stopped with the fast clock stages
    The fold deck stops with 'timestep too small' at vbat at tt_3v3_27c
