@@ -322,8 +322,11 @@ fourth landing.
        vbn while bias_ok is low, the vcp sink copies the PMOS side, and the
        shunt is gone from rneg, regloop, bufloop, brownout and steady. With
        Sparse the operating point at ss was still dead, with KLU it is live
-       at every corner, and some mismatch samples still fail with either
-       solver. Open.
+       at every corner. In the mismatch run two samples settle in a dead
+       state in which the start-up runs but vcp has risen and cut the
+       reference's PMOS cascodes, and three stop in the transient fallback; a
+       keeper on vcp moved the failures to other samples (doc/failures.rst).
+       Open.
      - benches op (rows operating_point and operating_point_mismatch) and
        insertion (rows insertion_rail and insertion_level)
    * - R30
@@ -335,7 +338,12 @@ fourth landing.
        no single regulator node found as its root, so the searches run at
        100 ns. The kit's cells cannot ride in the macro's transient: they stop
        it at their first clk edge and defeat its operating point at 1.8 V.
-     - row clk_edge at every corner; steady's clock_cells_na
+       clk's edge is read from the stage run again on the recorded xi at
+       reltol 1e-5 (the macro's 100 ns run read 5 to 11 ns for an edge of
+       about 4 ns), and the first cells run on that clk. Search trials that
+       stall run again at half the step. The fold deck still stops with these
+       stages. Open for fold.
+     - row clk_edge at every corner; steady's clock_cells_na; row fold
    * - R31
      - supply_current left out the counter's static current, and clock_ok was
        not a pin of the macro's netlist.
@@ -353,7 +361,10 @@ fourth landing.
        loss's slope and trust the change that a run has shown; the ripple pair
        fits 4 cycles after 6; the power-on and wake-up decks are shorter. On
        the old output stage this brought the sign-off to about 150
-       CPU-minutes. The 100 ns search step of R30 raises it again. Open.
+       CPU-minutes. The 100 ns search step of R30 raises it again: the
+       clean-clone CI run of e2eb8e0 took 293 CPU-minutes (54 minutes on 8
+       cores), and steady's 13 runs held about 160 of its runs' minutes.
+       Runs after a stall now start from the setting that finished. Open.
      - the CI run's CPU-minutes in the README
    * - R33
      - The leaf schematics are grids of devices joined by net labels.

@@ -568,6 +568,17 @@ Fold deck stopped with the fast clock stages
    bias resistor). The deck now prints no figure from a run that stopped
    before its end.
 
+clk's edge read at the search step
+   steady read clk's slower edge from the macro's own final window at its
+   100 ns step, and the figure moved from run to run: 5.1, 9.1 and 11.0 ns
+   at ff_3v6_70c (the CI run of e2eb8e0, steady on 018f3b1, steady on the
+   integrated code), 8.7 and 9.5 ns at tt_3v3_27c. The output stage alone
+   on the recorded xi of the tt run gave 4.2 ns at a fixed 1 ns step, 3.9 ns
+   at 0.5 ns, 3.9 ns at reltol 1e-5 with a 50 ns limit, 4.3 ns at reltol
+   1e-4 and 6.0 ns at a fixed 3 ns step. steady now reads the edge from that
+   stage deck at reltol 1e-5, and the first cells run on its clk; the
+   macro's own reading is printed beside it as clk_edge_macro_ns.
+
 Layout
 ------
 

@@ -101,7 +101,7 @@ CLOCK_SKIP_CYCLES = 2        # the first cells' first edges after power-up
 CLOCK_CYCLES = 10
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
-           "v(im)", "v(vc)", transient.CORE]
+           "v(im)", "v(vc)", transient.CORE, "v(xtop.ib_out)"]
 
 
 def corner_value(name):
@@ -693,8 +693,64 @@ def pwl(time, value):
                                      for index in range(0, len(points), 8)) + ")"
 
 
-def first_cells_current(bench, reading):
-    """Supply current of the counter's first cells on the recorded clk, amp_ok and rst_n.
+def clock_window(reading):
+    """Start of the clock decks' record in the final window, and their measured span in it."""
+    edges = reading.edges
+    begin = edges[-CLOCK_CYCLES - CLOCK_SKIP_CYCLES - 1]
+    return begin, (edges[-CLOCK_CYCLES - 1] - begin, edges[-1] - begin)
+
+
+def recorded(reading, node, begin):
+    """A node of the final window from begin on, as time from begin and value."""
+    time, value = reading.time, reading.table[node]
+    late = time > begin
+    return (np.concatenate(([0.0], time[late] - begin)),
+            np.concatenate(([np.interp(begin, time, value)], value[late])))
+
+
+def clock_stage(bench, reading):
+    """clk's slower edge, and its waveform, from the output stage on the recorded xi.
+
+    At the search step of 100 ns the macro's own run puts few points on each clk edge of a few
+    ns and read edges of 5 to 11 ns in runs of one corner (doc/failures.rst).  So the output
+    stage runs again in a deck of its own on the last cycles of the final window: xi and vsrep
+    as recorded, vreg and the bias node ib_out held at their means, clk loaded as in the macro
+    (wire, bench load and the counter's pins), at reltol 1e-5, where the edge agrees with a
+    fixed 0.5 ns step within 1 %.
+    """
+    begin, window = clock_window(reading)
+    time, xi = recorded(reading, "v(xi)", begin)
+    _, vsrep = recorded(reading, "v(xtop.vsrep)", begin)
+    lines = ["output stage on the recorded xi", ".include %s" % bench.header,
+             ".include %s" % bench.netlist, ".include %s" % (ROOT / "spice" / "counter_load.sp"),
+             "vxi xi 0 %s" % pwl(time, xi),
+             "vvsrep vsrep 0 %s" % pwl(time, vsrep),
+             "vrail vreg 0 dc %.6f" % reading.mean("v(xtop.vreg)"),
+             "vib_out ib_out 0 dc %.6f" % reading.mean("v(xtop.ib_out)"),
+             "vamp_ok amp_ok 0 dc %.6f" % reading.mean("v(xtop.amp_ok)"),
+             "vrst_n rst_n 0 dc %.6f" % reading.mean("v(xtop.rst_n)"),
+             "xout xi vsrep vreg 0 ib_out clk out_stage",
+             "xcounter clk rst_n amp_ok clock_ok vreg 0 clock_ok_counter",
+             "cw_clk clk 0 15f",
+             "cclk clk 0 {cload_clk}",
+             spice.OPTIONS_MARK,
+             ".tran 1n %g 0 50n" % time[-1],
+             ".control", "set num_threads=1", "save v(clk)", "run",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             "wrdata stage.txt v(clk)", ".endc", ".end"]
+    (bench.folder / "stage.txt").unlink(missing_ok=True)
+    spice.run_robust("\n".join(lines) + "\n", bench.folder, "clock_stage",
+                     (".option method=trap reltol=1e-5", ".option method=trap reltol=1e-4"))
+    table = spice.read_table(bench.folder / "stage.txt", ["v(clk)"])
+    inside = (table["time"] >= window[0]) & (table["time"] <= window[1])
+    clk = table["v(clk)"]
+    edge = measure.edge_time(table["time"][inside], clk[inside], clk[inside].min(),
+                             clk[inside].max())
+    return edge, table["time"], clk
+
+
+def first_cells_current(bench, reading, time, clk):
+    """Supply current of the counter's first cells on clk from the stage deck.
 
     The kit's cells on vreg stop the macro's transient at their first clk edge, so they run
     in a deck of their own on the last cycles of the final window, with vreg, amp_ok and rst_n
@@ -702,15 +758,10 @@ def first_cells_current(bench, reading):
     integration at reltol 1e-4 stopped them at ss_1v8_0c, so the deck takes the default
     tolerances and then a damped trapezoidal rule.
     """
-    raw, edges = reading.edge_table, reading.edges
-    begin = edges[-CLOCK_CYCLES - CLOCK_SKIP_CYCLES - 1]
-    late = raw["time"] > begin
-    time = np.concatenate(([0.0], raw["time"][late] - begin))
-    clk = np.concatenate(([np.interp(begin, raw["time"], raw["v(clk)"])], raw["v(clk)"][late]))
+    _, window = clock_window(reading)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     levels = {node: reading.mean(node) for node in ("v(xtop.vreg)", "v(xtop.amp_ok)", "v(xtop.rst_n)")}
-    window = (edges[-CLOCK_CYCLES - 1] - begin, edges[-1] - begin)
-    lines = ["counter's first cells on the recorded clk", ".include %s" % bench.header,
+    lines = ["counter's first cells on the stage's clk", ".include %s" % bench.header,
              ".include %s" % stdcells, ".include %s" % FIRST_CELLS,
              "vclk clk 0 %s" % pwl(time, clk),
              "vrail rail 0 dc %.6f" % levels["v(xtop.vreg)"],
@@ -772,14 +823,15 @@ def figures(bench, reading, trials):
     inside = measure.window(time, edges)
     raw = reading.edge_table
     late = raw["time"] >= edges[0]
-    # The routed counter's quiescent current, with its first cells' current on the recorded
-    # clk in place of theirs
+    # The routed counter's quiescent current, with its first cells' current on the output
+    # stage's clk in place of theirs
     macro = -reading.mean("i(vbat_source)")
     counter = counter_current(bench, vreg, COUNTER, "counter")
     quiet_cells = counter_current(bench, vreg, FIRST_CELLS, "first_cells")
-    clocked_cells = first_cells_current(bench, reading)
+    clk_edge, stage_time, stage_clk = clock_stage(bench, reading)
+    clocked_cells = first_cells_current(bench, reading, stage_time, stage_clk)
     print("counter: %.2f nA quiescent, %.2f nA of it in its first cells, which draw %.2f nA on "
-          "the recorded clk" % (counter * 1e9, quiet_cells * 1e9, clocked_cells * 1e9), flush=True)
+          "the stage's clk" % (counter * 1e9, quiet_cells * 1e9, clocked_cells * 1e9), flush=True)
     counter_total = counter - quiet_cells + clocked_cells
     result = {
         "ibat_na": (macro + counter_total) * 1e9,
@@ -793,8 +845,10 @@ def figures(bench, reading, trials):
         "gate_swing_mv": measure.peak_to_peak(time, table["v(xi)"], edges) * 1e3,
         "duty_pct": measure.duty(time[inside], clk[inside], 0.5 * vreg, MEASURE_CYCLES - 4) * 100,
         "out_swing_pct": (clk[inside].max() - clk[inside].min()) / vreg * 100,
-        "clk_edge_ns": measure.edge_time(raw["time"][late], raw["v(clk)"][late],
-                                         clk[inside].min(), clk[inside].max()) * 1e9,
+        "clk_edge_ns": clk_edge * 1e9,
+        # the same edge read from the macro's own run at its 100 ns step, for comparison
+        "clk_edge_macro_ns": measure.edge_time(raw["time"][late], raw["v(clk)"][late],
+                                               clk[inside].min(), clk[inside].max()) * 1e9,
         "mirror_vsd_mv": (vreg - reading.mean("v(xtop.vs)")) * 1e3,
         "amp_ok_level": reading.mean("v(xtop.amp_ok)") / vreg,
         "vreg_v": vreg,
