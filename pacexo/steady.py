@@ -297,10 +297,11 @@ class Bench:
         return "\n".join(lines) + "\n"
 
     def run(self, state, current, cycles, name, battery="dc {vdd}", step=SEARCH_STEP_S,
-            skip=SKIP_CYCLES):
+            skip=SKIP_CYCLES, halve=False):
         """One restart from state at the given motional current, read after skip cycles.
 
-        A restart whose own operating point is dead fails.
+        A restart whose own operating point is dead fails.  With halve, a run that stalls
+        under every setting runs again at half the step.
         """
         for output in ("trial.txt", "edges.txt"):
             (self.folder / output).unlink(missing_ok=True)
@@ -312,7 +313,7 @@ class Bench:
         except spice.SimulationError as error:
             # A search trial that stalls under both settings runs again at half the step
             # (doc/failures.rst); a final window or a ripple run keeps its own step.
-            if step != SEARCH_STEP_S or not any(word in str(error).lower() for word in spice.STALLS):
+            if not halve or not any(word in str(error).lower() for word in spice.STALLS):
                 raise
             print("%s: stalled at a %g ns step, again at %g ns" % (name, step * 1e9, step * 0.5e9),
                   file=sys.stderr, flush=True)
@@ -357,7 +358,8 @@ class Bench:
         watched = ("v(xtop.vs)", "v(xtop.vgdc)")
         previous = None
         for attempt in range(SETTLE_RUNS):
-            reading = self.run(state, current, cycles, "%s_%d" % (name, attempt), battery)
+            reading = self.run(state, current, cycles, "%s_%d" % (name, attempt), battery,
+                               halve=True)
             remaining = reading.remaining()
             state = reading.state(remaining)
             moved = (max(abs(state.means[node] - previous.means[node]) for node in watched)

@@ -306,7 +306,8 @@ class DriftingRunBench(steady.Bench):
     def __init__(self):
         self.calls = 0
 
-    def run(self, state, current, cycles, name, battery="dc {vdd}", step=None, skip=None):
+    def run(self, state, current, cycles, name, battery="dc {vdd}", step=None, skip=None,
+            halve=False):
         self.calls += 1
         table = settling_table(cycles, 20e-3, 0.0)
         for node in steady.STATE_NODES:
@@ -319,3 +320,60 @@ def test_settle_fails_when_the_bias_keeps_moving():
     with pytest.raises(steady.spice.SimulationError, match="did not settle"):
         bench.settle(settled_state(200e-9), 200e-9, "trial0")
     assert bench.calls == steady.SETTLE_RUNS
+
+
+class StallingRuns:
+    """ngspice in place: the listed settings stall, and a finished run leaves its tables."""
+
+    def __init__(self, stalls, folder):
+        self.stalls = stalls
+        self.folder = folder
+        self.decks = []
+
+    def __call__(self, text, folder, name):
+        self.decks.append(text)
+        if any(marker in text for marker in self.stalls):
+            raise steady.spice.SimulationError("%s: Timestep too small; time = 1e-4" % name)
+        for output in ("trial.txt", "edges.txt"):
+            (self.folder / output).write_text("table\n")
+        return "log"
+
+
+def stalling_bench(monkeypatch, tmp_path, stalls):
+    bench = object.__new__(steady.Bench)
+    bench.folder = tmp_path
+    bench.first_setting = 0
+    bench.anchored = True
+    bench.counted = 0
+    bench.deck = lambda state, current, cycles, battery, step: (
+        "step %g\n%s\n" % (step, steady.spice.OPTIONS_MARK))
+    runs = StallingRuns(stalls, tmp_path)
+    monkeypatch.setattr(steady.spice, "run", runs)
+    rail = {"time": np.zeros(3), "v(xtop.vreg)": np.full(3, 1.2)}
+    monkeypatch.setattr(steady.spice, "read_table", lambda path, names: rail)
+    monkeypatch.setattr(steady, "Reading", lambda table, cycles, skip, edges: "reading")
+    return bench, runs
+
+
+def test_runs_start_from_the_setting_that_last_finished(monkeypatch, tmp_path):
+    first, second = steady.OPTION_SETS
+    bench, runs = stalling_bench(monkeypatch, tmp_path, [first + "\n"])
+    bench.run("state", 200e-9, 10, "trial0_0")
+    bench.run("state", 200e-9, 10, "trial0_1")
+    assert [second in deck for deck in runs.decks] == [False, True, True]
+
+
+def test_a_search_run_that_stalls_everywhere_runs_at_half_the_step(monkeypatch, tmp_path):
+    step = "step %g\n" % steady.SEARCH_STEP_S
+    bench, runs = stalling_bench(monkeypatch, tmp_path, [step])
+    assert bench.run("state", 200e-9, 10, "trial0_0", halve=True) == "reading"
+    assert runs.decks[-1].startswith("step %g\n" % (0.5 * steady.SEARCH_STEP_S))
+    assert len(runs.decks) == len(steady.OPTION_SETS) + 1
+
+
+def test_a_final_window_that_stalls_everywhere_fails(monkeypatch, tmp_path):
+    step = "step %g\n" % steady.FINAL_STEP_S
+    bench, runs = stalling_bench(monkeypatch, tmp_path, [step])
+    with pytest.raises(steady.spice.SimulationError, match="too small"):
+        bench.run("state", 200e-9, 10, "final_0", step=steady.FINAL_STEP_S)
+    assert len(runs.decks) == len(steady.OPTION_SETS)
