@@ -66,8 +66,10 @@ build/spice/clock_ok_counter.spice: rtl/clock_ok_counter.sv $(wildcard flow/*.mk
 layout: build/layout/xo_core.gds build/spice/xo_core.spice
 
 build/layout/xo_core.gds: layout/xo_core.tcl layout/mark_resistors.py layout/resistor_cell.py
-	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/resistor_cell.py replica_resistor 0.5u 155u 79 build/layout
+	@mkdir -p build/layout/tmp
+	# The kit's pycell library writes and deletes fixed names in the temporary folder, so two
+	# builds at once (the sign-off's planted faults) race there: each build keeps its own
+	TMPDIR=$(abspath build/layout/tmp) $(KLAYOUT_PYTHON) layout/resistor_cell.py replica_resistor 0.5u 155u 79 build/layout
 	cd build/layout && rm -f *.mag xo_core.gds && \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/xo_core.tcl > magic.log 2>&1 < /dev/null
 	@grep -q '^xo_core: bounding box' build/layout/magic.log || { tail -5 build/layout/magic.log; exit 1; }

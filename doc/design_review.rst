@@ -364,7 +364,9 @@ fourth landing.
        CPU-minutes. The 100 ns search step of R30 raises it again: the
        clean-clone CI run of e2eb8e0 took 293 CPU-minutes (54 minutes on 8
        cores), and steady's 13 runs held about 160 of its runs' minutes.
-       Runs after a stall now start from the setting that finished. Open.
+       Runs after a stall now start from the setting that finished, and the
+       CI run of a93dfd8 took 267 CPU-minutes (53 minutes on 8 cores), with
+       the model fault's three model runs added. Open.
      - the CI run's CPU-minutes in the README
    * - R33
      - The leaf schematics are grids of devices joined by net labels.

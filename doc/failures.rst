@@ -582,6 +582,13 @@ clk's edge read at the search step
 Layout
 ------
 
+Two layout builds raced in the temporary folder
+   In the CI run of a93dfd8 the planted fault well_on_xi failed to build: the
+   kit's pycell library, imported by layout/resistor_cell.py, writes and
+   deletes via_stack_code_pre.py in the temporary folder, and the two layout
+   faults build at once, so one build deleted the other's file. The Makefile
+   now gives that step a temporary folder inside the build.
+
 MIM units limited to 30 um
    Magic's cap_cmim generator draws at most 30 by 30 um, so the 6 pF and 5 pF
    capacitors are arrays of 28 um units (1.2 pF), and the schematic lists the

@@ -30,72 +30,98 @@ its figure and reason.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 86a31c6 (`.ci/run` with an empty
-HOME, the drawn core extracted in every bench). The steady, wake-up, power-on,
-stress and small-signal figures were the same in the CI run of f54dae8. Rows
-on `signoff/pending` are marked open.
+Figures from the clean-clone CI run of commit a93dfd8 (`.ci/run` with an empty
+HOME, the drawn core extracted in every bench). Rows on `signoff/pending` are
+marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
-| supply_current | at most 80 nA at tt | 75.0 nA (47.7 macro, 27.3 flip-flop) | (50.3 nA) | (425 nA) | steady | met |
+| supply_current | at most 80 nA at tt | 58.0 nA (48.8 macro, 9.2 counter) | (40.2 nA) | (280 nA) | steady | met |
 | clock_typical | 32775 to 32841 Hz at tt | 32793.8 Hz | | | steady | met |
-| clock | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32801.6 Hz | steady | met |
-| gate_swing | 100 to 300 mV | 203.9 mV | 170.2 mV | 378.9 mV | steady | open |
-| clock_duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | steady | open |
-| clock_swing | at least 95 % | 100.1 % | 100.1 % | 99.9 % | steady | met |
-| negative_resistance | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | rneg | met |
-| frequency_line | at most 3 ppm | 0.13 ppm | 0.073 ppm | 0.34 ppm | line | met |
-| period_ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | ripple | met |
-| ripple_step_agreement (project) | at most 0.1 ppm | 0.037 ppm | 0.0017 ppm | 0.033 ppm | ripple | met |
-| wakeup_rail | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | wakeup | met |
-| wakeup_bias | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | wakeup | met |
-| wakeup_start | at least 10 nA | 43.2 nA | 28.7 nA | 79.4 nA | wakeup | met |
-| poweron_start | at least 10 nA | 42.0 nA | 28.1 nA | 78.1 nA | poweron | met |
+| clock | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32795.1 Hz | steady | met |
+| gate_swing | 100 to 300 mV | 203.0 mV | 169.8 mV | 278.0 mV | steady | met |
+| clock_duty | 40 to 60 % | 49.1 % | 41.3 % | 56.8 % | steady | met |
+| clock_swing | at least 95 % | 100.4 % | 100.3 % | 100.3 % | steady | met |
+| negative_resistance | at least 240 kOhm | 414 kOhm | 303 kOhm | 575 kOhm | rneg | met |
+| frequency_line | at most 3 ppm | 0.22 ppm | 0.12 ppm | 0.33 ppm | line | met |
+| period_ripple | at most 1 ppm | 0.013 ppm | 0.0062 ppm | 0.016 ppm | ripple | met |
+| ripple_step_agreement (project) | at most 0.1 ppm | 0.044 ppm | 0.011 ppm | 0.038 ppm | ripple | met |
+| wakeup_rail | at most 5 ms | 1.33 ms | 3.02 ms | 0.64 ms | wakeup | met |
+| wakeup_bias | at most 5 ms | 3.65 ms | 5.39 ms | 2.01 ms | wakeup | open |
+| wakeup_start | at least 10 nA | 43.2 nA | 33.3 nA | 79.3 nA | wakeup | met |
+| wakeup_reference | at least 1 nA | 2.37 nA | 1.57 nA | 4.00 nA | wakeup | met |
+| poweron_start | at least 10 nA | 42.1 nA | 28.5 nA | 78.2 nA | poweron | met |
+| poweron_reference | at least 1 nA | 2.33 nA | 1.57 nA | 3.94 nA | poweron | met |
 | regulator_stability | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | regloop | met |
 | buffer_stability | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | bufloop | met |
-| powerdown_current | at most 10 nA at 70 C | 0.37 nA | 0.018 nA | 2.40 nA | powerdown | met |
-| wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.36 V | 1.22 V | wakeup | met |
+| powerdown_current | at most 10 nA at 70 C | 0.57 nA | 0.022 nA | 3.72 nA | powerdown | met |
+| model_swing | at most 15 % | 11.5 % | 14.5 % | 6.0 % | model | met |
+| startup_time (stretch) | at most 1 s | 0.32 s | 0.45 s | 0.23 s | model | met |
+| wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.27 V | 1.22 V | wakeup | met |
 | poweron_rail_peak (project) | at most 1.4 V | 1.24 V | 1.26 V | 1.23 V | poweron | met |
 | brownout_rail, brownout_bias (project) | at most 5 ms | 0 ms | 0 ms | 0 ms | brownout | met |
-| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 9.4e-8 | steady | open |
-| amp_ok_startup (project) | at most 0.1 of vreg | 4.4e-9 | 2.9e-8 | 3.2e-8 | wakeup | met |
-| vs_drift (project) | at most 1 mV | 0.12 mV | 0.022 mV | 0.26 mV | steady | met |
-| clk_edge (project) | at most 10 ns | 258 ns | 334 ns | 108 ns | steady | open |
+| brownout_start (project) | at least 10 nA | 41.9 nA | 28.5 nA | 78.2 nA | brownout | met |
+| fold (project) | at most 20 nA | no figure | no figure | no figure | fold | open |
+| operating_point (project) | 1.1 to 1.35 V | 1.193 V | 1.242 V | 1.192 V | op | met |
+| insertion_rail (project) | at most 2 % | 0 % | 0 % | 0 % | insertion | met |
+| insertion_level (project) | 1.1 to 1.35 V | 1.193 V | 1.242 V | 1.192 V | insertion | met |
+| amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 1.0 | steady | met |
+| amp_ok_startup (project) | at most 0.1 of vreg | -7.1e-9 | 3.1e-8 | 4.5e-8 | wakeup | met |
+| vs_drift (project) | at most 1 mV | 0.005 mV | 0.077 mV | 0.51 mV | steady | met |
+| clk_edge (project) | at most 10 ns | 3.91 ns | 5.41 ns | 1.99 ns | steady | met |
 | mirror_headroom (project) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
-| stress_thick_oxide (project) | at most 3.3 V | 3.09 V | 1.74 V | 3.34 V | stress | open |
-| stress_thin_oxide (project) | at most 1.5 V | 1.26 V | 1.09 V | 1.28 V | stress | met |
+| stress_thick_oxide (project) | at most 3.3 V | 3.29 V | 1.80 V | 3.46 V | stress | open |
+| stress_thin_oxide (project) | at most 1.5 V | 1.05 V | 1.15 V | 1.00 V | stress | met |
+
+The logic rows (no failure and no unknown after reset), the flow rows (no
+violation, 5 % derate, 24.4 us of setup slack and 0.14 ns of hold slack at
+the fast library, no decap cell) and the counter's leakage (7.25 nA at the
+typical library, at most 9 nA) are met in the same run.
 
 The supply current at ss and ff is printed in parentheses because its row
-holds only at tt. It includes the counter's first flip-flop, which steady runs
-in a deck of its own on the recorded clk: with clk's slow edges it draws 27 nA
-at tt. The stress bench runs without that flip-flop, which stopped it at ss.
+holds only at tt. steady adds to the macro's battery current the routed
+counter's quiescent current on vreg (6.80 nA at tt, from a short run of its
+gate netlist in the kit's cells), with its first cells' share (0.95 nA)
+replaced by those cells' current on the output stage's clk (3.35 nA). At ff
+3.6 V 70 C the counter's cells leak 200 nA on the 1.2 V rail.
 
-In the mismatch run at tt, eight of the ten samples gave a gate swing of 194 to
-219 mV and a duty of 46.8 to 51.9 %. Sample 7's own operating point is dead
-with both solvers, and sample 1's .ac impedance deck falls into the same dead
-state, so the four mismatch rows stay open. Both come from the reference's
-zero-current state, which the start-up leaves only through leakage in DC. In
-the same run signoff noted that the wakeup and brownout decks reached their
-operating points only through ngspice's transient fallback.
+clk's edge comes from the output stage run again on the recorded xi at
+reltol 1e-5 (doc/failures.rst). The macro's own 100 ns run read 6.0, 7.5 and
+9.1 ns for the same edges (clk_edge_macro_ns).
 
-The CI run of f54dae8 read 0.87 ppm of ripple at tt and 0.60 ppm at ff, but
-both runs of each pair had continued one settled run with uic, and vreg rose
-to 3.2 V in them. Its line figures (0.41 to 0.51 ppm) came from searches that
-began with the regulator held at its state for the other battery. Both are
-mended (doc/failures.rst).
+In the mismatch run at tt, six of the ten samples gave a gate swing of 182.6
+to 214.5 mV, a duty of 43.6 to 51.6 % and amp_ok high. Samples 1, 4, 5 and 10
+give no figure, because the macro's own operating point stops in ngspice's
+transient fallback; in the op mismatch run samples 1, 4 and 10 stop and
+samples 3 and 5 settle in a dead state. The five mismatch rows stay open.
 
-The CI run of 86a31c6 ended SIGNOFF OPEN for pacexo, with every failure on the
-pending list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after 49.7
-minutes of wall time and 257 CPU-minutes on an 8-core machine, over the
-150 CPU-minute budget. The steady search runs 13 times (three corners and ten
-samples), and the ripple, line and model benches each run it again.
+The fold deck stops with 'timestep too small' at every corner since the fast
+clock stages came in, so the fold row and its planted fault (the bias
+resistor's wells on xi) stay open. At ss 1.8 V 0 C the core bias settles
+5.39 ms after a 50 us pd pulse, because bias_ok stays high through the pulse
+and the reference restarts from leakage. The low-headroom mirror needs about
+3.5 UT, over the 100 mV row at 27 and 70 C, and a stack node at a pd edge
+overshoots the thick-oxide rating at 3.6 V. Each is on the pending list with
+its reason.
+
+The CI run of a93dfd8 ended SIGNOFF OPEN for pacexo, with every failure on the
+pending list, and SIGNOFF PASS for xo_core. `.ci/run` exited 0 after
+53.4 minutes of wall time and 267 CPU-minutes on an 8-core machine, over the
+150 CPU-minute budget of the plan. Read from the times of each run's files, the
+benches' runs took: steady 105 minutes (13 runs, 8 to 14 minutes each),
+ripple 40, model 24, line 22, insertion 12, the other plain decks 30 in all,
+and the planted faults 18 minutes of the run's wall time (the model fault
+reruns the model bench at three corners); the counter's flow, the netlists and
+the tests take the rest.
 
 xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
-and pex on the drawn core (103,810 um2), and negative_resistance from .ac on
+and pex on the drawn core (104,727 um2), and negative_resistance from .ac on
 its extracted netlist at its five corners. The planted layout fault (the load
-capacitor on xi drawn one unit short) was caught by lvs, and the planted
-circuit fault (a degeneration segment drawn ten times too long in the
-schematic and the layout alike) by negative_resistance.
+capacitor on xi drawn one unit short) was caught by lvs, the planted circuit
+fault (a degeneration segment drawn ten times too long) by
+negative_resistance, the planted logic fault (a count that starts from one)
+by logic_bench, and the planted model fault (the Bessel shift dropped) by
+model_swing.
 
 ## Getting started
 
@@ -111,8 +137,8 @@ Simulate the settled macro at the typical corner and print its figures:
     make sim BENCH=steady CORNER=tt_3v3_27c
 
 The search prints each trial as it runs and ends with the figures and the rows
-met and missed. It takes about 7 minutes on one core. A missed row is a result,
-so the command fails only when a run gives no figure. Any bench of
+met and missed. It takes about 8 minutes on one core at tt (14 at ff). A
+missed row is a result, so the command fails only when a run gives no figure. Any bench of
 `signoff/pacexo.toml` and any of its corners can be named, and the runs are
 kept in `build/sim`.
 
@@ -122,7 +148,7 @@ Run the tests and the whole sign-off as CI does:
 
 Both commands first run `make setup`, which installs the Python packages and
 Icarus Verilog when they are missing and checks the other tools. `.ci/run`
-installs make and pip and then calls `make ci`, which takes about 50 minutes
+installs make and pip and then calls `make ci`, which takes about 55 minutes
 of wall time on 8 cores.
 
 ## The drawn core
@@ -231,8 +257,9 @@ analog benches define `clock_ok_counter` as the Liberty capacitance of its input
 pins (`spice/counter_load.sp`). steady then adds the counter's own current to
 the battery current: the routed counter's quiescent current from a short run
 that arms it, with the current of its first cells (`spice/counter_first_cells.sp`,
-the clock tree's root and leaf buffers and two flip-flops) on the recorded clk
-in place of theirs.
+the clock tree's root and leaf buffers and two flip-flops) in place of theirs,
+run on the clk of the output stage driven by the recorded xi (the same run
+gives clk's edge).
 
 ## The model
 
@@ -263,18 +290,18 @@ transistor swing.
 
 | corner | model swing | transistor swing | swing_error_pct | startup_s (model) |
 |---|---|---|---|---|
-| tt_3v3_27c | 179.5 mV | 201.6 mV | 11.0 % | 0.318 s |
-| ss_1v8_0c | 145.1 mV | 170.6 mV | 14.95 % | 0.453 s |
-| ff_3v6_70c | 261.1 mV | 378.7 mV | 31.1 %, open | 0.232 s |
+| tt_3v3_27c | 179.6 mV | 203.0 mV | 11.5 % | 0.316 s |
+| ss_1v8_0c | 145.2 mV | 169.8 mV | 14.5 % | 0.451 s |
+| ff_3v6_70c | 261.3 mV | 278.0 mV | 6.0 % | 0.231 s |
 
-These figures come from the model bench on e4bcd12 and, for the transistor
-swing at ff, from the CI run of 86a31c6. The model leaves out the
+These figures come from the CI run of a93dfd8. The model leaves out the
 offset that the swing rectifies in the low-pass buffer, which puts vgdc about
-8.5 mV above mean(xi) in the tt and ss searches, so its swing reads low. At ff
-the transistors settle on the high balance (379 mV), so model_swing is open
-there. `tests/faults/no_bessel_shift.patch` drops the Bessel shift; it has no
-[[fault]] entry yet, because the row that it must turn from met to failed is
-open at ff.
+8.5 mV above mean(xi) in the tt and ss searches, so its swing reads low; at ss
+the error is near the 15 % limit. The bench takes a solver only when the free
+operating point and every held-vgdc point are live: with KLU one held point at
+ss fell dead, with Sparse all are live (doc/failures.rst).
+`tests/faults/no_bessel_shift.patch` drops the Bessel shift, and model_swing
+catches it (planted fault of `signoff/pacexo.toml`).
 
 ## Layout of the repository
 

@@ -59,59 +59,59 @@ netlist in the kit's cells as a block of the macro's SPICE netlist
 ## Performance
 
 The margin is taken at the worst corner. Open rows are on the project's
-pending list with their reasons.
+pending list with their reasons. CI is the clean-clone CI run of a93dfd8.
 
 | row | limit | tt | ss | ff | margin | run |
 |---|---|---|---|---|---|---|
-| supply current | at most 80 nA at tt | 75.0 nA | | | 5.0 nA | CI f54dae8 |
-| power-down current at 70 C | at most 10 nA | 0.37 nA | 0.018 nA | 2.40 nA | 7.6 nA | CI f54dae8 |
-| negative resistance at start-up | at least 240 kOhm | 413 kOhm | 303 kOhm | 573 kOhm | 63 kOhm | CI f54dae8 |
-| clock frequency | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32801.6 Hz | 17.7 Hz | CI f54dae8 |
-| gate swing | 100 to 300 mV | 203.9 mV | 170.2 mV | 378.9 mV | open at ff | CI f54dae8 |
-| clock duty | 40 to 60 % | 49.7 % | 42.0 % | 9.4 % | open at ff | CI f54dae8 |
-| clock swing | at least 95 % of vreg | 100.1 % | 100.1 % | 99.9 % | 4.9 % | CI f54dae8 |
-| frequency over battery | at most 3 ppm | 0.13 ppm | 0.073 ppm | 0.34 ppm | 2.7 ppm | CI 86a31c6 |
-| period change with ripple | at most 1 ppm | 0.010 ppm | 0.0009 ppm | 0.016 ppm | 0.98 ppm | CI 86a31c6 |
-| wake-up, rail settled | at most 5 ms | 1.31 ms | 1.66 ms | 0.63 ms | 3.3 ms | CI f54dae8 |
-| wake-up, bias settled | at most 5 ms | 3.35 ms | 4.52 ms | 1.95 ms | 0.48 ms | CI f54dae8 |
-| regulator phase margin | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | 16.1 deg | CI f54dae8 |
-| buffer phase margin | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | 29.4 deg | CI f54dae8 |
+| supply current | at most 80 nA at tt | 58.0 nA | | | 22.0 nA | CI a93dfd8 |
+| power-down current at 70 C | at most 10 nA | 0.57 nA | 0.022 nA | 3.72 nA | 6.3 nA | CI a93dfd8 |
+| negative resistance at start-up | at least 240 kOhm | 414 kOhm | 303 kOhm | 575 kOhm | 63 kOhm | CI a93dfd8 |
+| clock frequency | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32795.1 Hz | 17.7 Hz | CI a93dfd8 |
+| gate swing | 100 to 300 mV | 203.0 mV | 169.8 mV | 278.0 mV | 22.0 mV | CI a93dfd8 |
+| clock duty | 40 to 60 % | 49.1 % | 41.3 % | 56.8 % | 1.3 % | CI a93dfd8 |
+| clock swing | at least 95 % of vreg | 100.4 % | 100.3 % | 100.3 % | 5.3 % | CI a93dfd8 |
+| clk edge, 10 to 90 % | at most 10 ns | 3.9 ns | 5.4 ns | 2.0 ns | 4.6 ns | CI a93dfd8 |
+| frequency over battery | at most 3 ppm | 0.22 ppm | 0.12 ppm | 0.33 ppm | 2.7 ppm | CI a93dfd8 |
+| period change with ripple | at most 1 ppm | 0.013 ppm | 0.0062 ppm | 0.016 ppm | 0.98 ppm | CI a93dfd8 |
+| wake-up, rail settled | at most 5 ms | 1.33 ms | 3.02 ms | 0.64 ms | 2.0 ms | CI a93dfd8 |
+| wake-up, bias settled | at most 5 ms | 3.65 ms | 5.39 ms | 2.01 ms | open at ss | CI a93dfd8 |
+| regulator phase margin | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | 16.1 deg | CI a93dfd8 |
+| buffer phase margin | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | 29.4 deg | CI a93dfd8 |
+| thick-oxide peak | at most 3.3 V | 3.29 V | 1.80 V | 3.46 V | open at ff | CI a93dfd8 |
 
-In the mismatch run at tt (ten fixed-seed samples, CI f54dae8), eight
-samples gave a gate swing of 194 to 219 mV and a duty of 46.8 to 51.9 %. The
-other two gave no figure, because their regulator settles in its
-zero-current state in DC, so the mismatch rows are open.
-
-At ff 70 C the search finds no balance on the loop's regulating branch, which
-bottoms out at 84 kOhm against the crystal's 80 kOhm, and the oscillator
-settles on a second balance at 379 mV with a 9.4 % duty. This is the main
-open fault of the design.
+In the mismatch run at tt (ten fixed-seed samples, CI a93dfd8), six samples
+gave a gate swing of 182.6 to 214.5 mV, a duty of 43.6 to 51.6 % and a clk
+edge of 3.4 to 4.2 ns. The other four give no figure, because the macro's own
+operating point stops in ngspice's transient fallback, so the mismatch rows
+are open. In the operating-point mismatch run two samples settle in a dead
+state in which the reference's PMOS cascodes are cut (doc/failures.rst).
 
 ## Supply current
 
-At tt 3.3 V 27 C the battery current is 75.0 nA (CI f54dae8). The counter's
-first flip-flop on the slow clk edges draws 27.3 nA of it, and the rest of the
-macro 47.7 nA, of which the Pierce core carries 11.2 nA (steady at tt on
-58ecb48 with the core current printed). The remaining 36.5 nA feed the
-regulator, the reference, the power-down control, the amplitude loop, the
-low-pass buffer and the output stage. The counter's leakage at the typical
-library is 7.25 nA on 1.2 V (flow bench on b238fed) and is not in the 75.0 nA.
+At tt 3.3 V 27 C the battery current is 58.0 nA (CI a93dfd8): 48.8 nA for the
+macro's analog blocks and 9.2 nA for the counter. The Pierce core carries
+10.9 nA, and the other 37.9 nA of the analog share feed the regulator, the
+reference, the power-down control, the amplitude loop, the low-pass buffer
+and the output stage. The counter's share is its routed gate netlist's
+quiescent current on vreg (6.80 nA), with its first cells' quiescent share
+(0.95 nA) replaced by their current on the output stage's clk (3.35 nA,
+crowbar included). The flow's Liberty leakage for the same counter is
+7.25 nA.
 
-At ff 3.6 V 70 C, on the high balance, the battery current is 425 nA, and the
-core carries 211 nA of it (CI 86a31c6). At ss 1.8 V 0 C it is 50.3 nA, with
-10.5 nA in the core.
-
-clk's slower edge takes 258 ns at tt (CI f54dae8). That slow edge is what makes
-the flip-flop's crowbar current so large, and it is an open row: the sharper
-output stages that meet a 10 ns edge stop the steady search's simulations.
+At ss 1.8 V 0 C the battery current is 40.2 nA (10.2 nA in the core, 3.3 nA
+in the counter). At ff 3.6 V 70 C it is 280 nA, of which the counter's cells
+leak 200 nA on the 1.2 V rail, and the core carries 14.1 nA (CI a93dfd8). The
+supply row holds at tt only.
 
 ## Wake-up and start-up
 
-After pd falls, the rail settles within 2 % in 1.31 ms and the core's
-start-up bias within 2 % in 3.35 ms at tt, and in 1.66 ms and 4.52 ms at
-ss 1.8 V 0 C (CI f54dae8). The start-up bias is 43.2 nA at tt, 28.7 nA at ss
-and 79.4 nA at ff. The crystal then grows from noise with a time constant set
-by the negative resistance at that bias.
+After pd falls, the rail settles within 2 % in 1.33 ms and the core's
+start-up bias within 2 % in 3.65 ms at tt, and in 3.02 ms and 5.39 ms at
+ss 1.8 V 0 C (CI a93dfd8). The ss figure comes after a 50 us pd pulse, through
+which bias_ok stays high, so the reference restarts from its own leakage; it
+is open. The start-up bias is 43.2 nA at tt, 33.3 nA at ss and 79.3 nA at ff.
+The crystal then grows from noise with a time constant set by the negative
+resistance at that bias.
 
 ## Start-up time from the model
 
@@ -126,16 +126,16 @@ startup_s adds 1,024 clock periods and the 5 ms wake-up limit.
 
 | corner | model swing | transistor swing | swing error | start-up to clock_ok (model) |
 |---|---|---|---|---|
-| tt | 179.5 mV | 201.6 mV | 11.0 % | 0.32 s |
-| ss | 145.1 mV | 170.6 mV | 14.95 % | 0.45 s |
-| ff | 261.1 mV | (379 mV, high balance) | open | 0.23 s |
+| tt | 179.6 mV | 203.0 mV | 11.5 % | 0.32 s |
+| ss | 145.2 mV | 169.8 mV | 14.5 % | 0.45 s |
+| ff | 261.3 mV | 278.0 mV | 6.0 % | 0.23 s |
 
-These come from the model bench on e4bcd12, except the ff transistor swing,
-which is steady's (CI f54dae8). The model leaves out the offset that the
-swing rectifies in the low-pass buffer (vgdc sits 8.5 mV above mean(xi) in
-the tt search), so it reads low. The stretch limit on start-up is 1 s. The
-model's ripple transfer and period-jitter estimate are written and tested,
-but no bench prints them yet, so this datasheet gives no jitter figure.
+These come from the model bench in the CI run of a93dfd8. The model leaves
+out the offset that the swing rectifies in the low-pass buffer (vgdc sits
+8.5 mV above mean(xi) in the tt search), so it reads low. The stretch limit on
+start-up is 1 s. The model's ripple transfer and period-jitter estimate are
+written and tested, but no bench prints them yet, so this datasheet gives no
+jitter figure.
 
 ## Battery ripple and line
 
@@ -151,24 +151,26 @@ The counter synchronises amp_ok into the clk domain with two flip-flops,
 holds it until reset and raises clock_ok on the 1,024th counted edge. rst_n
 clears it at once. The count is an 11-bit LFSR that runs only while it counts.
 Its self-checking bench passes with no failure and no unknown output after
-reset on the RTL and on the gate netlist (logic bench on b238fed). The stock
+reset on the RTL and on the gate netlist (CI a93dfd8). The stock
 OpenROAD flow routes it with no violation in 28 cells on a 3,632 um2 die, with
 24.4 us of setup slack and 0.14 ns of hold slack at the fast library with a 5 %
-derate. Its leakage at the typical library on 1.2 V is 7.25 nA (flow bench on
-b238fed).
+derate. Its leakage at the typical library on 1.2 V is 7.25 nA (CI a93dfd8).
 
 ## Area
 
-The drawn oscillator core (xo_core) covers 103,810 um2 (CI f54dae8). The
-bounding boxes of its 35 MIM units take 38,560 um2 and those of its 74 device
-and dummy cells 51,240 um2, as read from the GDS that `make layout` writes.
-The counter's die is 3,632 um2 (flow bench on b238fed).
+The drawn oscillator core (xo_core) covers 104,727 um2 (CI a93dfd8). Before
+the bias resistor became two devices it covered 103,810 um2, of which the
+bounding boxes of its 35 MIM units took 38,560 um2 and those of its 74 device
+and dummy cells 51,240 um2, as read from the GDS that `make layout` wrote
+(CI f54dae8).
+The counter's die is 3,632 um2 (CI a93dfd8).
 
-The rest of the macro is not drawn yet. Its 236 MOS devices and 10 resistors,
-at the core's 690 um2 a device, would take about 170,000 um2, and its
-19,700 um2 of MIM plates about 27,600 um2 at the core's spacing. With the counter, the
-macro's estimated area is therefore about 305,000 um2 (0.31 mm2). This is an estimate
-from device counts, not a layout.
+The rest of the macro is not drawn yet. Its 224 MOS devices and 10 resistors
+(counted in the netlists that `make netlist` writes), at the core's 690 um2 a
+device, would take about 161,000 um2, and its 19,700 um2 of MIM plates about
+27,600 um2 at the core's spacing. With the core and the counter, the macro's
+estimated area is therefore about 297,000 um2 (0.30 mm2). This is an
+estimate from device counts, not a layout.
 
 ![xo_core layout](layout.png)
 
