@@ -718,7 +718,8 @@ def clock_stage(bench, reading):
     stage runs again in a deck of its own on the last cycles of the final window: xi and vsrep
     as recorded, vreg and the bias node ib_out held at their means, clk loaded as in the macro
     (wire, bench load and the counter's pins), at reltol 1e-5, where the edge agrees with a
-    fixed 0.5 ns step within 1 %.
+    fixed 0.5 ns step within 1 %.  Should that stall, reltol 1e-4 reads the same edge about
+    9 % slower (4.26 against 3.91 ns at tt_3v3_27c).
     """
     begin, window = clock_window(reading)
     time, xi = recorded(reading, "v(xi)", begin)
