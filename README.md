@@ -114,6 +114,11 @@ and the planted faults 18 minutes of the run's wall time (the model fault
 reruns the model bench at three corners); the counter's flow, the netlists and
 the tests take the rest.
 
+The clean-clone CI run of fbcd1de (the same circuit and benches, with the
+layout build's temporary folder mended) gave the same figures and ended
+SIGNOFF OPEN, exit 0, after 62.0 minutes of wall time and 323 CPU-minutes: the
+well_on_xi fault now builds and runs the fold deck at three corners.
+
 xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
 and pex on the drawn core (104,727 um2), and negative_resistance from .ac on
 its extracted netlist at its five corners. The planted layout fault (the load
