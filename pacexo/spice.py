@@ -93,6 +93,11 @@ def log_value(log, name):
     raise SimulationError("no value for %s in the log" % name)
 
 
+def stalled(error):
+    """Whether a simulation error is ngspice giving up on a step, not a fault of the deck."""
+    return any(word in str(error).lower() for word in STALLS)
+
+
 def run_robust(text, folder, name, option_sets, used=None):
     """Run a deck with each integration setting in turn until one finishes.
 
@@ -110,8 +115,7 @@ def run_robust(text, folder, name, option_sets, used=None):
                 used.append(attempt)
             return log
         except SimulationError as error:
-            stalled = any(word in str(error).lower() for word in STALLS)
-            if not stalled or attempt == len(option_sets) - 1:
+            if not stalled(error) or attempt == len(option_sets) - 1:
                 raise
             # no '=' in this line: the sign-off reads every 'name = value' line as a figure
             print("%s: setting %d stalled (see %s.log), next setting" % (name, attempt + 1, name),

@@ -313,7 +313,7 @@ class Bench:
         except spice.SimulationError as error:
             # A search trial that stalls under both settings runs again at half the step
             # (doc/failures.rst); a final window or a ripple run keeps its own step.
-            if not halve or not any(word in str(error).lower() for word in spice.STALLS):
+            if not halve or not spice.stalled(error):
                 raise
             print("%s: stalled at a %g ns step, again at %g ns" % (name, step * 1e9, step * 0.5e9),
                   file=sys.stderr, flush=True)
