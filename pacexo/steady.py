@@ -12,7 +12,6 @@ from pacexo import measure, spice, transient
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COUNTER = ROOT / "build" / "spice" / "clock_ok_counter.spice"
-FIRST_CELLS = ROOT / "spice" / "counter_first_cells.sp"
 
 # Search trials
 # At 250 ns every trial with the fast clock stages stopped with 'timestep too small' at one
@@ -97,8 +96,9 @@ OPTION_SETS = (
 STATE_NODES = ("v(xi)", "v(xo)", "v(xtop.vgdc)", "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.vreg)")
 CRYSTAL_NODES = ("v(im)", "v(vc)")
 REGULATOR = "xtop.xregulator"
-CLOCK_SKIP_CYCLES = 2        # the first cells' first edges after power-up
+CLOCK_SKIP_CYCLES = 2        # the counter's first edges after its reset
 CLOCK_CYCLES = 10
+COUNTER_CLK_TOLERANCE_V = 1e-3   # clk thinned for the counter deck
 VECTORS = ["v(xi)", "v(xo)", "i(vmot)", "v(clk)", "v(xtop.vreg)", "v(xtop.vgdc)",
            "v(xtop.vs)", "v(xtop.vsrep)", "v(xtop.amp_ok)", "v(xtop.rst_n)", "i(vbat_source)",
            "v(im)", "v(vc)", transient.CORE, "v(xtop.ib_out)"]
@@ -690,9 +690,43 @@ def balance(bench, state, start):
 
 
 def pwl(time, value):
-    points = ["%.6e %.6f" % pair for pair in zip(time, value)]
+    """A pwl source's points; a point that prints no later than the one before is dropped."""
+    points, last = [], None
+    for pair in zip(time, value):
+        text = "%.9e %.6f" % pair
+        stamp = float(text.split()[0])
+        if last is not None and stamp <= last:
+            continue
+        points.append(text)
+        last = stamp
     return "pwl(\n+ " + "\n+ ".join(" ".join(points[index:index + 8])
                                      for index in range(0, len(points), 8)) + ")"
+
+
+def thin(time, value, tolerance):
+    """The fewest points of a waveform whose straight segments stay within tolerance of it.
+
+    Ramer-Douglas-Peucker: a segment keeps the point farthest from it while that is further
+    than tolerance.  A pwl source takes a breakpoint at every point, so a clk recorded every
+    20 ns keeps its edges and loses its flat stretches.
+    """
+    keep = np.zeros(len(time), bool)
+    keep[0] = keep[-1] = True
+    spans = [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = slice(first + 1, last)
+        line = value[first] + (value[last] - value[first]) * (time[inner] - time[first]) \
+            / (time[last] - time[first])
+        error = np.abs(value[inner] - line)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return time[keep], value[keep]
 
 
 def clock_window(reading):
@@ -752,70 +786,49 @@ def clock_stage(bench, reading):
     return edge, table["time"], clk
 
 
-def first_cells_current(bench, reading, time, clk):
-    """Supply current of the counter's first cells on clk from the stage deck.
+def counter_clocked(bench, reading, time, clk):
+    """Supply current of the whole routed counter on clk from the stage deck.
 
-    The kit's cells on vreg stop the macro's transient at their first clk edge, so they run
-    in a deck of their own on the last cycles of the final window, with vreg, amp_ok and rst_n
-    at their means.  Gear integration stops these cells without a message, and trapezoidal
-    integration at reltol 1e-4 stopped them at ss_1v8_0c, so the deck takes the default
-    tolerances and then a damped trapezoidal rule.
+    The kit's cells on vreg stop the macro's transient at their first clk edge, so the routed
+    counter (the block that make netlist writes) runs in a deck of its own on the last cycles
+    of the final window, on vreg's mean.  An operating point leaves its flip-flops undefined,
+    so rst_n is low at the operating point and rises after 1 us.  amp_ok stays low, so the
+    LFSR is held in reset as it is once clock_ok is high; the synchroniser, armed and done hold
+    0 where the settled counter holds 1.  Every cell of the clock tree and every flip-flop
+    takes clk, and the current is the mean over the measured cycles, edges and leakage
+    together.  clk is thinned to the points that hold it within 1 mV, and the step is at most
+    1 us between them: on the full record (a point every 20 ns) at a 50 ns step the deck ran
+    past 30 minutes at tt_3v3_27c; there, thinning to 0.2 mV moved the current by 0.06 % and
+    a 50 ns step by 0.3 %.  The deck takes the default tolerances, then a damped trapezoidal
+    rule, then Gear integration, since the kit's cells have stopped single runs of each
+    (doc/failures.rst).
     """
+    if not COUNTER.is_file():
+        raise spice.SimulationError("%s is missing: run make netlist first" % COUNTER)
     _, window = clock_window(reading)
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    levels = {node: reading.mean(node) for node in ("v(xtop.vreg)", "v(xtop.amp_ok)", "v(xtop.rst_n)")}
-    lines = ["counter's first cells on the stage's clk", ".include %s" % bench.header,
-             ".include %s" % stdcells, ".include %s" % FIRST_CELLS,
-             "vclk clk 0 %s" % pwl(time, clk),
-             "vrail rail 0 dc %.6f" % levels["v(xtop.vreg)"],
-             "vsense rail vdd dc 0",
-             "vamp_ok amp_ok 0 dc %.6f" % levels["v(xtop.amp_ok)"],
-             "vrst_n rst_n 0 dc %.6f" % levels["v(xtop.rst_n)"],
-             "xcells clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
-             "cclock_ok clock_ok 0 10f",
-             spice.OPTIONS_MARK,
-             ".tran 1n %g 0 50n" % time[-1],
-             ".control", "set num_threads=1", "save i(vsense)", "run",
-             "meas tran cells avg i(vsense) from=%g to=%g" % window,
-             'echo "cells_current = $&cells"', ".endc", ".end"]
-    log = spice.run_robust("\n".join(lines) + "\n", bench.folder, "first_cells_clocked",
-                           (".option method=trap", ".option method=trap xmu=0.3"))
-    return spice.log_value(log, "cells_current")
-
-
-def counter_current(bench, vreg, netlist, name):
-    """Quiescent supply current of a clock_ok_counter netlist on a rail at vreg.
-
-    A short run sets the flip-flops' state, since an operating point leaves them undefined:
-    rst_n is released, amp_ok is high and two clk edges arm the count.  The current is the
-    mean of a window with clk low and one with clk high.  Its figure moves by about 1 nA
-    with the count held in the flip-flops and with the integration setting.  The kit's
-    cells stop some of these runs with 'timestep too small' at a clk edge (at tt_3v3_27c,
-    on a rail of 1.19 V at reltol 1e-4, doc/failures.rst), so the deck takes the default
-    tolerances, then a damped trapezoidal rule, then Gear integration.
-    """
-    if not netlist.is_file():
-        raise spice.SimulationError("%s is missing: run make netlist first" % netlist)
-    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
-    lines = ["counter quiescent current", ".include %s" % bench.header,
-             ".include %s" % stdcells, ".include %s" % netlist,
+    vreg = reading.mean("v(xtop.vreg)")
+    lines = ["routed counter on the stage's clk", ".include %s" % bench.header,
+             ".include %s" % stdcells, ".include %s" % COUNTER,
+             "vclk clk 0 %s" % pwl(*thin(time, clk, COUNTER_CLK_TOLERANCE_V)),
              "vrail rail 0 dc %.6f" % vreg,
              "vsense rail vdd dc 0",
-             "vclk clk 0 pulse(0 %.6f 2u 5n 5n 1u 2u)" % vreg,
+             "vamp_ok amp_ok 0 dc 0",
              "vrst_n rst_n 0 pwl(0 0 1u 0 1.005u %.6f)" % vreg,
-             "vamp_ok amp_ok 0 dc %.6f" % vreg,
              "xcounter clk rst_n amp_ok clock_ok vdd 0 clock_ok_counter",
              "cclock_ok clock_ok 0 10f",
              spice.OPTIONS_MARK,
-             ".tran 5n 7u",
-             ".control", "set num_threads=1", "save i(vsense)", "run",
-             "meas tran low avg i(vsense) from=5.2u to=5.9u",
-             "meas tran high avg i(vsense) from=6.2u to=6.9u",
-             "let quiescent = 0.5 * (low + high)",
-             'echo "quiescent = $&quiescent"', ".endc", ".end"]
-    log = spice.run_robust("\n".join(lines) + "\n", bench.folder, name,
+             ".tran 1n %g 0 1u" % time[-1],
+             ".control", "set num_threads=1", "save i(vsense) v(clock_ok)", "run",
+             "meas tran counter avg i(vsense) from=%g to=%g" % window,
+             "meas tran clock_ok_max max v(clock_ok) from=%g to=%g" % window,
+             'echo "counter_current = $&counter"',
+             'echo "clock_ok_max = $&clock_ok_max"', ".endc", ".end"]
+    log = spice.run_robust("\n".join(lines) + "\n", bench.folder, "counter_clocked",
                            ("", ".option method=trap xmu=0.3", ".option method=gear"))
-    return spice.log_value(log, "quiescent")
+    if spice.log_value(log, "clock_ok_max") > 0.5 * vreg:
+        raise spice.SimulationError("clock_ok rose in the counter deck, whose LFSR is held in reset")
+    return spice.log_value(log, "counter_current")
 
 
 def figures(bench, reading, trials):
@@ -826,21 +839,14 @@ def figures(bench, reading, trials):
     inside = measure.window(time, edges)
     raw = reading.edge_table
     late = raw["time"] >= edges[0]
-    # The routed counter's quiescent current, with its first cells' current on the output
-    # stage's clk in place of theirs
+    # The whole routed counter on the output stage's clk, from a deck of its own
     macro = -reading.mean("i(vbat_source)")
-    counter = counter_current(bench, vreg, COUNTER, "counter")
-    quiet_cells = counter_current(bench, vreg, FIRST_CELLS, "first_cells")
     clk_edge, stage_time, stage_clk = clock_stage(bench, reading)
-    clocked_cells = first_cells_current(bench, reading, stage_time, stage_clk)
-    print("counter: %.2f nA quiescent, %.2f nA of it in its first cells, which draw %.2f nA on "
-          "the stage's clk" % (counter * 1e9, quiet_cells * 1e9, clocked_cells * 1e9), flush=True)
-    counter_total = counter - quiet_cells + clocked_cells
+    counter = counter_clocked(bench, reading, stage_time, stage_clk)
     result = {
-        "ibat_na": (macro + counter_total) * 1e9,
+        "ibat_na": (macro + counter) * 1e9,
         "ibat_macro_na": macro * 1e9,
-        "counter_na": counter_total * 1e9,
-        "clock_cells_na": clocked_cells * 1e9,
+        "counter_na": counter * 1e9,
         "core_na": reading.mean(transient.CORE) * 1e9,
         "freq_hz": reading.frequency(),
         "freq_xi_hz": 1.0 / measure.period(measure.mean_crossings(time[inside], table["v(xi)"][inside]),

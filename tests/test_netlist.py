@@ -31,7 +31,7 @@ def test_macro_holds_the_counter():
     assert counters[0][1:5] == ["clk", "rst_n", "amp_ok", "clock_ok"]
 
 
-@pytest.mark.parametrize("name", ["counter_first_cells.sp", "counter_load.sp"])
+@pytest.mark.parametrize("name", ["counter_load.sp"])
 def test_stand_ins_have_the_routed_counter_pins(name):
     routed = ROOT / "build" / "spice" / "clock_ok_counter.spice"
     assert routed.is_file(), "%s is missing: run make netlist first" % routed

@@ -377,3 +377,18 @@ def test_a_final_window_that_stalls_everywhere_fails(monkeypatch, tmp_path):
     with pytest.raises(steady.spice.SimulationError, match="too small"):
         bench.run("state", 200e-9, 10, "final_0", step=steady.FINAL_STEP_S)
     assert len(runs.decks) == len(steady.OPTION_SETS)
+
+
+def test_thin_keeps_the_edges_within_tolerance():
+    time = np.arange(0, 30e-6, 20e-9)
+    clk = 1.2 / (1 + np.exp(-(time - 10e-6) / 1e-9)) - 1.2 / (1 + np.exp(-(time - 25e-6) / 1e-9))
+    kept_time, kept = steady.thin(time, clk, 1e-3)
+    assert len(kept_time) < len(time) / 20
+    assert kept_time[0] == time[0] and kept_time[-1] == time[-1]
+    assert np.max(np.abs(np.interp(time, kept_time, kept) - clk)) <= 1e-3
+
+
+def test_pwl_drops_points_that_print_no_later():
+    text = steady.pwl(np.array([0.0, 1e-6, 1e-6 + 1e-19, 2e-6]), np.array([0.0, 1.0, 1.0, 0.5]))
+    stamps = [float(word) for word in text.replace("pwl(", "").replace(")", "").replace("+", "").split()[::2]]
+    assert stamps == [0.0, 1e-6, 2e-6]
