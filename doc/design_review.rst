@@ -7,8 +7,8 @@ worked through by hand, the fix that the design carries, and the bench or test
 that covers it. Rows R1 to R12 come from the first review of the plan. Rows S1
 to S5 come from a second reading of the plan, done without simulation, and were
 checked here with the shortest bench that shows them. Rows R13 to R27 come from
-the review of the first whole circuit, and rows R28 to R33 from the review of the
-fourth landing.
+the review of the first whole circuit, rows R28 to R33 from the review of the
+fourth landing, and row R34 from a reading of the documented figures.
 
 .. list-table::
    :header-rows: 1
@@ -340,10 +340,10 @@ fourth landing.
        it at their first clk edge and defeat its operating point at 1.8 V.
        clk's edge is read from the stage run again on the recorded xi at
        reltol 1e-5 (the macro's 100 ns run read 5 to 11 ns for an edge of
-       about 4 ns), and the first cells run on that clk. Search trials that
+       about 4 ns), and the routed counter runs on that clk. Search trials that
        stall run again at half the step. The fold deck still stops with these
        stages. Open for fold.
-     - row clk_edge at every corner; steady's clock_cells_na; row fold
+     - row clk_edge at every corner; steady's counter_na; row fold
    * - R31
      - supply_current left out the counter's static current, and clock_ok was
        not a pin of the macro's netlist.
@@ -351,8 +351,8 @@ fourth landing.
      - The Makefile routes the counter with the stock flow and writes it in
        the kit's cells (flow/counter_spice.py); spice/pacexo.sp holds it with
        the pin clock_ok. The analog benches take its pin loads, and steady
-       adds the routed counter's quiescent current and its first cells on the
-       recorded clk to the battery current.
+       adds the whole routed counter's current on the output stage's clk to
+       the battery current.
      - supply_current on the whole macro; tests/test_netlist.py
    * - R32
      - CI took 257 CPU-minutes against the plan's 150.
@@ -373,3 +373,10 @@ fourth landing.
      - minor
      - Drawn as schematics once every row of the specification is met.
      - none yet
+   * - R34
+     - Supply current counted the clock current of 4 of the counter's 17
+       clocked cells; power-down and wake-up figures were read before they
+       settled.
+     - moderate
+     - Whole counter on clk; read windows checked for settling.
+     - steady's counter_na; powerdown's ibat_move_pct; wakeup's ibias_hold_pct

@@ -193,6 +193,27 @@ Wake-up windows could not read a miss
    wakeup_bias at ss). Each window now runs 5.5 ms, and wakeup_bias at ss reads
    5.01 ms.
 
+Wake-up windows read against a value that still moved
+   The 5.5 ms windows took each final value at their end, where the start-up
+   bias at ss_1v8_0c still fell by about 0.16 % per millisecond after the
+   pulse, so the settling read early: 5.39 ms in the CI run of a93dfd8. In
+   windows of 12 ms the bias moves by 0.031 % over the last millisecond, and
+   the same corner reads 5.62 ms for the first wake-up and 7.04 ms after
+   the pulse (wakeup at ss_1v8_0c on the changed deck). The deck now prints
+   a settling time only where each node moves by less than a tenth of the
+   2 % band over its window's last millisecond. A 1 us step agrees with
+   0.25 us within 0.01 ms there, and 2 us stopped at the pulse's edge.
+
+Power-down current read while it rose
+   powerdown averaged the battery current 2 to 3 ms after the ramp, but
+   leakage keeps moving the powered-down cascode nodes (vcp at tt, the pass
+   device's vcas at ss) for 20 to 100 ms at 70 C, and the current rises with
+   them: 0.57 to 1.10 nA at tt, 0.022 to 0.27 nA at ss and 3.71 to 4.44 nA
+   at ff (powerdown at each corner on the changed deck, and a 1 s run of the
+   tt and ss decks with every node recorded). The deck now reads 150 to
+   200 ms after the ramp, and prints no figure unless that mean is within
+   1 % of the 50 ms before.
+
 Fold deck stopped at the replica edge
    The fold deck stopped with 'timestep too small' at steps of 0.25 us and
    more, because node rep of the output stage jumps from 0.08 to 0.49 V in one
@@ -366,16 +387,18 @@ Kit cells on vreg defeat the operating point at 1.8 V
    steady simulates its cells in decks of their own.
 
 Stale bias_ok after a short pd pulse: still open
-   At ss_1v8_0c the core bias settles 5.39 ms after wakeup's 50 us pd pulse
-   (limit 5 ms). In the pulse vbn falls at once, but vbp rises only from
+   At ss_1v8_0c the core bias settles 7.04 ms after wakeup's 50 us pd pulse
+   (limit 5 ms; wakeup on the deck with 12 ms windows). In the pulse vbn falls at once, but vbp rises only from
    1.17 to 1.22 V, so MOK keeps sourcing current while MBP, whose gate sits
    0.5 V over vlow, cannot pull bias_ok down: bias_ok stays at 1.8 V through
    the pulse. The DC start-up (gated by bias_ok) stays cut, and the
    reference restarts from leakage: vbn creeps from 0.01 to 0.36 V over
    2.5 ms and then regenerates, and the boost and its settling follow. A
-   start-up stack of 5 devices in place of 10 changed nothing (5.39 ms),
-   which rules the stack out. The first wake-up also settles late (5.08 ms),
-   from the slow tail after the boost. A pd-driven pull-up of vbp, or a
+   start-up stack of 5 devices in place of 10 changed nothing (5.39 ms in
+   the 5.5 ms windows of the time), which rules the stack out. The first
+   wake-up also settles late (5.62 ms), from the slow tail after the boost;
+   at ss 0 C with a 3.6 V battery both wake-ups settle in 4.93 ms (wakeup at
+   ss_1v8_0c with vdd 3.6). A pd-driven pull-up of vbp, or a
    bias_ok reset that reaches vss without stressing MOK, is the next step.
 
 Dead operating points in the mismatch run: still open
@@ -544,6 +567,18 @@ Counter run stopped at a clk edge
    then a damped trapezoidal rule, then Gear; on rails of 1.19 and 1.1933 V
    the default run finishes. The figure moves by about 1 nA with the setting
    and the count in the flip-flops (6.7 to 8.1 nA over those runs).
+
+Supply current counted four of the counter's clocked cells
+   steady took the routed counter's quiescent current and added the clock
+   current only of its first cells (the clock tree's root, one leaf buffer
+   and two flip-flops), so the other leaf buffer and twelve flip-flops
+   entered with their leakage alone: the battery current read 58.0 nA at tt
+   in the CI run of a93dfd8. The whole routed counter now runs on the
+   stage's clk, and tt reads 66.2 nA, 17.4 nA of it in the counter (steady
+   at tt_3v3_27c on the changed code). On the full clk record, a point
+   every 20 ns, that deck ran past steady's 30-minute time-out: each point
+   is a breakpoint. clk is thinned to the points that hold it within 1 mV,
+   and the deck takes about 40 s.
 
 Search trials stopped at ff 70 C
    With the fast clock stages, search trials at ff_3v6_70c stopped at xi under

@@ -1,11 +1,12 @@
 # pacexo
 
 pacexo is a 32.768 kHz crystal oscillator hard macro for IHP SG13G2. It runs
-from a 1.8 to 3.6 V coin cell, draws well under 80 nA, and gives a
-rail-to-rail clock for a wearable patch chip. A subthreshold regulator makes a
-1.2 V rail, a current-reusing Pierce core drives the off-chip crystal, and a
-Vittoz amplitude loop holds the gate swing near 200 mV peak to peak, so the
-core draws only the current that the crystal needs.
+from a 1.8 to 3.6 V coin cell, draws under 80 nA at 3.3 V and 27 C on
+typical silicon, and gives a rail-to-rail clock for a wearable patch chip. A
+subthreshold regulator makes a 1.2 V rail, a current-reusing Pierce core
+drives the off-chip crystal, and a Vittoz amplitude loop holds the gate
+swing near 200 mV peak to peak, so the core draws only the current that the
+crystal needs.
 
 ```
  vbat ──┬─────────────── battery domain, sg13_hv ───────────────────────────────┐
@@ -31,12 +32,15 @@ its figure and reason.
 ## Results
 
 Figures from the clean-clone CI run of commit a93dfd8 (`.ci/run` with an empty
-HOME, the drawn core extracted in every bench). Rows on `signoff/pending` are
-marked open.
+HOME, the drawn core extracted in every bench), except supply_current,
+powerdown_current and the rows of the wakeup bench: those come from `signoff
+sim` runs of steady, powerdown and wakeup at each corner on commit 20f32ce,
+whose decks read them later and count the whole counter (below). Rows on
+`signoff/pending` are marked open.
 
 | row | limit | tt_3v3_27c | ss_1v8_0c | ff_3v6_70c | bench | state |
 |---|---|---|---|---|---|---|
-| supply_current | at most 80 nA at tt | 58.0 nA (48.8 macro, 9.2 counter) | (40.2 nA) | (280 nA) | steady | met |
+| supply_current | at most 80 nA at tt | 66.2 nA (48.8 macro, 17.4 counter) | (49.1 nA) | (268 nA) | steady | met |
 | clock_typical | 32775 to 32841 Hz at tt | 32793.8 Hz | | | steady | met |
 | clock | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32795.1 Hz | steady | met |
 | gate_swing | 100 to 300 mV | 203.0 mV | 169.8 mV | 278.0 mV | steady | met |
@@ -47,14 +51,14 @@ marked open.
 | period_ripple | at most 1 ppm | 0.013 ppm | 0.0062 ppm | 0.016 ppm | ripple | met |
 | ripple_step_agreement (project) | at most 0.1 ppm | 0.044 ppm | 0.011 ppm | 0.038 ppm | ripple | met |
 | wakeup_rail | at most 5 ms | 1.33 ms | 3.02 ms | 0.64 ms | wakeup | met |
-| wakeup_bias | at most 5 ms | 3.65 ms | 5.39 ms | 2.01 ms | wakeup | open |
-| wakeup_start | at least 10 nA | 43.2 nA | 33.3 nA | 79.3 nA | wakeup | met |
+| wakeup_bias | at most 5 ms | 3.68 ms | 7.04 ms | 1.97 ms | wakeup | open |
+| wakeup_start | at least 10 nA | 43.1 nA | 28.6 nA | 79.4 nA | wakeup | met |
 | wakeup_reference | at least 1 nA | 2.37 nA | 1.57 nA | 4.00 nA | wakeup | met |
 | poweron_start | at least 10 nA | 42.1 nA | 28.5 nA | 78.2 nA | poweron | met |
 | poweron_reference | at least 1 nA | 2.33 nA | 1.57 nA | 3.94 nA | poweron | met |
 | regulator_stability | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | regloop | met |
 | buffer_stability | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | bufloop | met |
-| powerdown_current | at most 10 nA at 70 C | 0.57 nA | 0.022 nA | 3.72 nA | powerdown | met |
+| powerdown_current | at most 10 nA at 70 C | 1.10 nA | 0.27 nA | 4.44 nA | powerdown | met |
 | model_swing | at most 15 % | 11.5 % | 14.5 % | 6.0 % | model | met |
 | startup_time (stretch) | at most 1 s | 0.32 s | 0.45 s | 0.23 s | model | met |
 | wakeup_rail_peak (project) | at most 1.4 V | 1.23 V | 1.27 V | 1.22 V | wakeup | met |
@@ -66,7 +70,7 @@ marked open.
 | insertion_rail (project) | at most 2 % | 0 % | 0 % | 0 % | insertion | met |
 | insertion_level (project) | 1.1 to 1.35 V | 1.193 V | 1.242 V | 1.192 V | insertion | met |
 | amp_ok_settled (project) | at least 0.9 of vreg | 1.0 | 1.0 | 1.0 | steady | met |
-| amp_ok_startup (project) | at most 0.1 of vreg | -7.1e-9 | 3.1e-8 | 4.5e-8 | wakeup | met |
+| amp_ok_startup (project) | at most 0.1 of vreg | 4.3e-10 | 8.3e-11 | 2.0e-8 | wakeup | met |
 | vs_drift (project) | at most 1 mV | 0.005 mV | 0.077 mV | 0.51 mV | steady | met |
 | clk_edge (project) | at most 10 ns | 3.91 ns | 5.41 ns | 1.99 ns | steady | met |
 | mirror_headroom (project) | at most 100 mV | 103.6 mV | 89.8 mV | 127.7 mV | headroom | open |
@@ -79,11 +83,10 @@ the fast library, no decap cell) and the counter's leakage (7.25 nA at the
 typical library, at most 9 nA) are met in the same run.
 
 The supply current at ss and ff is printed in parentheses because its row
-holds only at tt. steady adds to the macro's battery current the routed
-counter's quiescent current on vreg (6.80 nA at tt, from a short run of its
-gate netlist in the kit's cells), with its first cells' share (0.95 nA)
-replaced by those cells' current on the output stage's clk (3.35 nA). At ff
-3.6 V 70 C the counter's cells leak 200 nA on the 1.2 V rail.
+holds only at tt. steady adds to the macro's battery current the current of
+the whole routed counter (its gate netlist in the kit's cells) on vreg, run
+on the output stage's clk: 17.4 nA at tt, 12.1 nA at ss, and 190 nA at ff
+3.6 V 70 C.
 
 clk's edge comes from the output stage run again on the recorded xi at
 reltol 1e-5 (doc/failures.rst). The macro's own 100 ns run read 6.0, 7.5 and
@@ -98,8 +101,14 @@ samples 3 and 5 settle in a dead state. The five mismatch rows stay open.
 The fold deck stops with 'timestep too small' at every corner since the fast
 clock stages came in, so the fold row and its planted fault (the bias
 resistor's wells on xi) stay open. At ss 1.8 V 0 C the core bias settles
-5.39 ms after a 50 us pd pulse, because bias_ok stays high through the pulse
-and the reference restarts from leakage. The low-headroom mirror needs about
+7.04 ms after a 50 us pd pulse, because bias_ok stays high through the pulse
+and the reference restarts from leakage, and 5.62 ms after the first release;
+with a 3.6 V battery at ss 0 C both take 4.93 ms, 0.07 ms inside the limit.
+The wakeup deck takes each final value at the end of a 12 ms window and
+prints a settling time only where the value moves by less than a tenth of
+the 2 % band over the window's last millisecond. powerdown reads the current
+150 to 200 ms after the battery ramp, once leakage has stopped moving the
+powered-down cascode nodes. The low-headroom mirror needs about
 3.5 UT, over the 100 mV row at 27 and 70 C, and a stack node at a pd edge
 overshoots the thick-oxide rating at 3.6 V. Each is on the pending list with
 its reason.
@@ -260,11 +269,12 @@ The kit's cells on vreg stop the macro's transient at their first clk edge and
 defeat its operating point with a 1.8 V battery (doc/failures.rst), so the
 analog benches define `clock_ok_counter` as the Liberty capacitance of its input
 pins (`spice/counter_load.sp`). steady then adds the counter's own current to
-the battery current: the routed counter's quiescent current from a short run
-that arms it, with the current of its first cells (`spice/counter_first_cells.sp`,
-the clock tree's root and leaf buffers and two flip-flops) in place of theirs,
-run on the clk of the output stage driven by the recorded xi (the same run
-gives clk's edge).
+the battery current: the whole routed counter runs on vreg's mean in a deck of
+its own, on the clk of the output stage driven by the recorded xi (the same
+run gives clk's edge), and its mean current over ten cycles counts every
+clocked cell's edges and every cell's leakage. Its LFSR is held in reset, as
+once clock_ok is high; its synchroniser, armed and done flip-flops hold 0
+where the settled counter holds 1.
 
 ## The model
 
@@ -313,7 +323,7 @@ catches it (planted fault of `signoff/pacexo.toml`).
 | folder | contents |
 |---|---|
 | blocks/ | xschem leaf cells, one block a file |
-| spice/ | hand-written SPICE levels above the leaves (regulator, xo_core, pacexo), and the counter's pin loads and first cells |
+| spice/ | hand-written SPICE levels above the leaves (regulator, xo_core, pacexo), and the counter's pin loads and its first flip-flop for the clk crowbar bench |
 | layout/ | the Magic script of xo_core and its KLayout helpers |
 | benches/ | ngspice decks, the crystal fixture, the counter's testbench, and `design.toml` for the long runs outside CI (`make startup-long`, `make clk-crowbar`) |
 | rtl/ | the clock_ok counter in SystemVerilog |

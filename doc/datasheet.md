@@ -59,12 +59,13 @@ netlist in the kit's cells as a block of the macro's SPICE netlist
 ## Performance
 
 The margin is taken at the worst corner. Open rows are on the project's
-pending list with their reasons. CI is the clean-clone CI run of a93dfd8.
+pending list with their reasons. CI is the clean-clone CI run of a93dfd8; sim
+is a `signoff sim` run of the row's bench at each corner on commit 20f32ce.
 
 | row | limit | tt | ss | ff | margin | run |
 |---|---|---|---|---|---|---|
-| supply current | at most 80 nA at tt | 58.0 nA | | | 22.0 nA | CI a93dfd8 |
-| power-down current at 70 C | at most 10 nA | 0.57 nA | 0.022 nA | 3.72 nA | 6.3 nA | CI a93dfd8 |
+| supply current | at most 80 nA at tt | 66.2 nA | | | 13.8 nA | sim 20f32ce |
+| power-down current at 70 C | at most 10 nA | 1.10 nA | 0.27 nA | 4.44 nA | 5.6 nA | sim 20f32ce |
 | negative resistance at start-up | at least 240 kOhm | 414 kOhm | 303 kOhm | 575 kOhm | 63 kOhm | CI a93dfd8 |
 | clock frequency | 32775 to 32841 Hz | 32793.8 Hz | 32792.7 Hz | 32795.1 Hz | 17.7 Hz | CI a93dfd8 |
 | gate swing | 100 to 300 mV | 203.0 mV | 169.8 mV | 278.0 mV | 22.0 mV | CI a93dfd8 |
@@ -73,8 +74,8 @@ pending list with their reasons. CI is the clean-clone CI run of a93dfd8.
 | clk edge, 10 to 90 % | at most 10 ns | 3.9 ns | 5.4 ns | 2.0 ns | 4.6 ns | CI a93dfd8 |
 | frequency over battery | at most 3 ppm | 0.22 ppm | 0.12 ppm | 0.33 ppm | 2.7 ppm | CI a93dfd8 |
 | period change with ripple | at most 1 ppm | 0.013 ppm | 0.0062 ppm | 0.016 ppm | 0.98 ppm | CI a93dfd8 |
-| wake-up, rail settled | at most 5 ms | 1.33 ms | 3.02 ms | 0.64 ms | 2.0 ms | CI a93dfd8 |
-| wake-up, bias settled | at most 5 ms | 3.65 ms | 5.39 ms | 2.01 ms | open at ss | CI a93dfd8 |
+| wake-up, rail settled | at most 5 ms | 1.33 ms | 3.02 ms | 0.64 ms | 2.0 ms | sim 20f32ce |
+| wake-up, bias settled | at most 5 ms | 3.68 ms | 7.04 ms | 1.97 ms | open at ss | sim 20f32ce |
 | regulator phase margin | at least 45 deg | 67.5 deg | 73.8 deg | 61.1 deg | 16.1 deg | CI a93dfd8 |
 | buffer phase margin | at least 60 deg | 89.4 deg | 89.5 deg | 89.4 deg | 29.4 deg | CI a93dfd8 |
 | thick-oxide peak | at most 3.3 V | 3.29 V | 1.80 V | 3.46 V | open at ff | CI a93dfd8 |
@@ -88,30 +89,41 @@ state in which the reference's PMOS cascodes are cut (doc/failures.rst).
 
 ## Supply current
 
-At tt 3.3 V 27 C the battery current is 58.0 nA (CI a93dfd8): 48.8 nA for the
-macro's analog blocks and 9.2 nA for the counter. The Pierce core carries
+At tt 3.3 V 27 C the battery current is 66.2 nA (sim 20f32ce): 48.8 nA for
+the macro's analog blocks and 17.4 nA for the counter. The Pierce core carries
 10.9 nA, and the other 37.9 nA of the analog share feed the regulator, the
 reference, the power-down control, the amplitude loop, the low-pass buffer
-and the output stage. The counter's share is its routed gate netlist's
-quiescent current on vreg (6.80 nA), with its first cells' quiescent share
-(0.95 nA) replaced by their current on the output stage's clk (3.35 nA,
-crowbar included). The flow's Liberty leakage for the same counter is
+and the output stage. The counter's share is the mean current of its whole
+routed gate netlist on vreg, run on the output stage's clk: the edges of every
+clocked cell and the leakage of every cell, with the LFSR held in reset as
+once clock_ok is high. The flow's Liberty leakage for the same counter is
 7.25 nA.
 
-At ss 1.8 V 0 C the battery current is 40.2 nA (10.2 nA in the core, 3.3 nA
-in the counter). At ff 3.6 V 70 C it is 280 nA, of which the counter's cells
-leak 200 nA on the 1.2 V rail, and the core carries 14.1 nA (CI a93dfd8). The
+At ss 1.8 V 0 C the battery current is 49.1 nA (10.2 nA in the core, 12.1 nA
+in the counter). At ff 3.6 V 70 C it is 268 nA, of which the counter draws
+190 nA on the 1.2 V rail, and the core carries 14.1 nA (sim 20f32ce). The
 supply row holds at tt only.
 
 ## Wake-up and start-up
 
 After pd falls, the rail settles within 2 % in 1.33 ms and the core's
-start-up bias within 2 % in 3.65 ms at tt, and in 3.02 ms and 5.39 ms at
-ss 1.8 V 0 C (CI a93dfd8). The ss figure comes after a 50 us pd pulse, through
-which bias_ok stays high, so the reference restarts from its own leakage; it
-is open. The start-up bias is 43.2 nA at tt, 33.3 nA at ss and 79.3 nA at ff.
-The crystal then grows from noise with a time constant set by the negative
-resistance at that bias.
+start-up bias within 2 % in 3.68 ms at tt (sim 20f32ce). At ss 1.8 V 0 C the
+rail takes 3.02 ms and the bias 5.62 ms after the first release and 7.04 ms
+after a 50 us pd pulse, through which bias_ok stays high, so the reference
+restarts from its own leakage; the row is open. At ss 0 C with a 3.6 V battery
+the bias takes 4.93 ms, 0.07 ms inside the limit. Each settling time is read
+against the value at the end of a 12 ms window, which moves by at most
+0.031 % over that window's last millisecond. The start-up bias is 43.1 nA at
+tt, 28.6 nA at ss and 79.4 nA at ff. The crystal then grows from noise with a
+time constant set by the negative resistance at that bias.
+
+## Power-down
+
+With pd held high, the battery current at 70 C is 1.10 nA at tt, 0.27 nA at
+ss 1.8 V and 4.44 nA at ff 3.6 V (sim 20f32ce), read 150 to 200 ms after
+the battery ramp: leakage moves the powered-down cascode nodes for 20 to
+100 ms after the ramp, and the current rises with them. At ff 70 C with a
+1.8 V battery it is 2.01 nA.
 
 ## Start-up time from the model
 
