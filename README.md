@@ -128,6 +128,18 @@ layout build's temporary folder mended) gave the same figures and ended
 SIGNOFF OPEN, exit 0, after 62.0 minutes of wall time and 323 CPU-minutes: the
 well_on_xi fault now builds and runs the fold deck at three corners.
 
+The clean-clone CI run of 5d07c1a (the whole counter in steady, and the later
+power-down and wake-up reads) gave the same steady, powerdown and wakeup
+figures as the sim runs on 20f32ce above, and ended SIGNOFF OPEN for pacexo
+with every failure on the pending list and SIGNOFF PASS for xo_core, exit 0.
+It took 113.8 minutes of wall time and 574 CPU-minutes (bash's time: 570.8
+user, 3.2 system) on an 8-core machine: nearly four times the 150 CPU-minute
+budget, and close to CI's 120-minute stop. By the times of each run's files
+every bench took about twice its time in the a93dfd8 run (steady 203 minutes,
+ripple 89, model 56 and 64 more in the model fault, line 50), while wakeup
+(9.3 minutes for three corners) and powerdown (1.6) are shorter than before.
+The budget row of the design review (R32) is open.
+
 xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
 and pex on the drawn core (104,727 um2), and negative_resistance from .ac on
 its extracted netlist at its five corners. The planted layout fault (the load
