@@ -8,7 +8,7 @@ that covers it. Rows R1 to R12 come from the first review of the plan. Rows S1
 to S5 come from a second reading of the plan, done without simulation, and were
 checked here with the shortest bench that shows them. Rows R13 to R27 come from
 the review of the first whole circuit, rows R28 to R33 from the review of the
-fourth landing, and row R34 from a reading of the documented figures.
+fourth landing, and rows R34 and R35 from readings of the documented figures.
 
 .. list-table::
    :header-rows: 1
@@ -380,3 +380,11 @@ fourth landing, and row R34 from a reading of the documented figures.
      - moderate
      - Whole counter on clk; read windows checked for settling.
      - steady's counter_na; powerdown's ibat_move_pct; wakeup's ibias_hold_pct
+   * - R35
+     - Wake-up at ss 0 C with a 3.6 V battery was given as met from the
+       powered-down operating point; after a power-down begun at the battery's
+       insertion it fails.
+     - moderate
+     - None yet; the row stays open at both battery ends.
+     - design runs of wakeup from a battery ramp (Design failures, Regulator
+       and power-down control)

@@ -396,10 +396,25 @@ Stale bias_ok after a short pd pulse: still open
    2.5 ms and then regenerates, and the boost and its settling follow. A
    start-up stack of 5 devices in place of 10 changed nothing (5.39 ms in
    the 5.5 ms windows of the time), which rules the stack out. The first
-   wake-up also settles late (5.62 ms), from the slow tail after the boost;
-   at ss 0 C with a 3.6 V battery both wake-ups settle in 4.93 ms (wakeup at
-   ss_1v8_0c with vdd 3.6). A pd-driven pull-up of vbp, or a
-   bias_ok reset that reaches vss without stressing MOK, is the next step.
+   wake-up also settles late (5.62 ms), from the slow tail after the boost.
+   A pd-driven pull-up of vbp, or a bias_ok reset that reaches vss without
+   stressing MOK, is the next step.
+
+Two powered-down states at ss 0 C with a 3.6 V battery: still open
+   wakeup starts from ngspice's operating point with pd high, and from there
+   both wake-ups at ss 0 C with a 3.6 V battery settle in 4.93 ms (wakeup at
+   ss_1v8_0c with vdd 3.6), which the documents once gave as met. A power-down
+   that begins at the battery's insertion ends in another state: in a design
+   run of the wakeup deck with the battery ramped from 0 to 3.6 V in 100 us,
+   pd driven high through 1 kOhm from the same ramp and released by a 10 ns
+   edge at 3 ms, vcp sits at 3.38 V at the release and the battery draws
+   0.024 nA, and the bias settles in 5.51 ms (window 3 to 15 ms, final value
+   moving by 0.047 % over its last millisecond). The same deck started from
+   the operating point and released at 3 ms has vcp at 2.45 V, draws 5.06 nA
+   and settles in 4.93 ms (design runs, not committed). The operating point is
+   a second stationary power-down state; the wake-up figures that start from
+   it are not the worst case after an insertion, so the row names ss 0 C as
+   failing at both battery ends. No circuit change has been made for it.
 
 Dead operating points in the mismatch run: still open
    In the op mismatch run at tt with KLU, samples 3 and 5 settle in a dead
