@@ -402,8 +402,8 @@ Stale bias_ok after a short pd pulse: still open
 
 Two powered-down states at ss 0 C with a 3.6 V battery: still open
    wakeup starts from ngspice's operating point with pd high, and from there
-   both wake-ups at ss 0 C with a 3.6 V battery settle in 4.93 ms (wakeup at
-   ss_1v8_0c with vdd 3.6), which the documents once gave as met. A power-down
+   both wake-ups at ss 0 C with a 3.6 V battery settle in 4.93 ms (signoff sim of wakeup
+   at ss_1v8_0c with vdd 3.6 on 8e32a2a), which the documents once gave as met. A power-down
    that begins at the battery's insertion ends in another state: in a design
    run of the wakeup deck with the battery ramped from 0 to 3.6 V in 100 us,
    pd driven high through 1 kOhm from the same ramp and released by a 10 ns

@@ -104,8 +104,9 @@ resistor's wells on xi) stay open. At ss 1.8 V 0 C the core bias settles
 7.04 ms after a 50 us pd pulse, because bias_ok stays high through the pulse
 and the reference restarts from leakage, and 5.62 ms after the first release.
 With a 3.6 V battery at ss 0 C the bias settles in 4.93 ms from the powered-down
-operating point, but fails the limit after a power-down that began at the
-battery's insertion.
+operating point (signoff sim of wakeup at ss_1v8_0c with vdd 3.6 on 8e32a2a),
+but fails the limit after a power-down that began at the battery's insertion
+(a design run from a battery ramp, in the design failures).
 The wakeup deck takes each final value at the end of a 12 ms window and
 prints a settling time only where the value moves by less than a tenth of
 the 2 % band over the window's last millisecond. powerdown reads the current

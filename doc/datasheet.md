@@ -111,9 +111,10 @@ start-up bias within 2 % in 3.68 ms at tt (sim 20f32ce). At ss 1.8 V 0 C the
 rail takes 3.02 ms and the bias 5.62 ms after the first release and 7.04 ms
 after a 50 us pd pulse, through which bias_ok stays high, so the reference
 restarts from its own leakage; the row is open. With a 3.6 V battery at ss 0 C
-the bias settles in 4.93 ms from the powered-down operating point, but fails
-the limit after a power-down that began at the battery's insertion, which
-leaves the powered-down nodes in another state. Each settling time is read
+the bias settles in 4.93 ms from the powered-down operating point (sim
+8e32a2a, vdd 3.6 V), but fails the limit after a power-down that began at the
+battery's insertion, which leaves the powered-down nodes in another state
+(a design run from a battery ramp, in the design failures). Each settling time is read
 against the value at the end of a 12 ms window, which moves by at most
 0.031 % over that window's last millisecond. The start-up bias is 43.1 nA at
 tt, 28.6 nA at ss and 79.4 nA at ff. The crystal then grows from noise with a
