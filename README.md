@@ -141,6 +141,14 @@ budget, and close to CI's 120-minute stop. By the times of each run's files
 every bench took about twice its time in the a93dfd8 run (steady 203 minutes,
 ripple 89, model 56 and 64 more in the model fault, line 50), while wakeup
 (9.3 minutes for three corners) and powerdown (1.6) are shorter than before.
+
+The clean-clone CI run of abd2dc1 (the same circuit and benches; a clone
+beside the working copy, HOME an empty folder, timed by `/usr/bin/time -v
+bash .ci/run`) gave the same figures, ended SIGNOFF OPEN for pacexo with
+every failure on the pending list and SIGNOFF PASS for xo_core, exit 0, and
+took 60.1 minutes of wall time and 322 CPU-minutes (320.3 user, 2.2
+system) on the 8-core machine: over twice the 150 CPU-minute budget; on a
+2-core machine it would run about 160 minutes, past CI's 120-minute stop.
 The budget row of the design review (R32) is open.
 
 xo_core's own sign-off (`signoff/xo_core.toml`) passed in that run: drc, lvs
